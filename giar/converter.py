@@ -1,0 +1,98 @@
+"""Converter bench: chains of back-to-back transistor conversions at one corner, then the fit."""
+import os
+import sys
+
+import numpy as np
+
+from giar import decode, design, fit, inputs, model, runner
+
+FULL = design.FULL_SCALE
+
+
+def memory_pair(corner, near=0.2):
+    """Two predecessors near +-near whose last decisions differ in the model."""
+    loop = model.Loop(corner)
+    candidates = np.linspace(near - 0.02, near + 0.02, 41)
+    last = {}
+    for u in candidates:
+        last.setdefault(int(loop.convert(u)[0][-1]), float(round(u, 5)))
+        if len(last) == 2:
+            return last[1], last[-1]
+    raise RuntimeError(f"no predecessors near {near} V end in opposite decisions")
+
+
+def plan(corner):
+    calibration = inputs.calibration_inputs(corner)
+    checks = list(inputs.CHECK_INPUTS)
+    worst = float(round(model.dense_sweep(corner, 801)["worst_input"], 5))
+    ends_high, ends_low = memory_pair(corner)
+    chains = [
+        [FULL, checks[0]] + calibration[0::3] + [checks[1], worst],
+        [-FULL, checks[4]] + calibration[1::3] + [checks[3]],
+        [0.0, ends_high, checks[2], ends_low, checks[2]] + calibration[2::3],
+    ]
+    return chains, calibration, checks, worst
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    chains, calibration, checks, worst = plan(corner)
+    results = runner.run_chains(chains, workers=3)
+
+    # the first conversion of each chain only settles
+    converted = [c for chain in results for c in chain[1:]]
+    by_input = {}
+    for c in converted:
+        by_input.setdefault(c["input"], []).append(c)
+
+    def first(u):
+        return by_input[u][0]
+
+    records = [(u, first(u)["bits"], first(u)["code"]) for u in calibration]
+    coefficients = fit.fit(records)
+    taps, levels = coefficients["taps"], coefficients["levels"]
+    estimates = [decode.decode(first(u)["bits"], first(u)["code"], taps, levels) for u in checks]
+    errors = fit.endpoint_error(checks, estimates)
+    for u, estimate in zip(checks, estimates):
+        print(f"check {u:+.4f} V: code {first(u)['code']}, estimate {estimate:+.6f} V")
+    print(f"fit_condition = {coefficients['condition']:.4g}")
+    print(f"dc_error_mv = {1e3 * np.max(np.abs(errors)):.4f}")
+
+    judged = [first(u) for u in calibration + checks + [worst]]
+    ratio = max(abs(c["x2_hold"]) for c in judged) / design.HALF_RANGE
+    print(f"residue_ratio = {ratio:.4f}")
+
+    # peaks of a fresh conversion after full scale of the other sign
+    peaks = {}
+    for u in (checks[0], checks[4]):
+        for node, value in first(u)["peaks"].items():
+            peaks[node] = max(peaks.get(node, 0.0), value)
+    for node, value in sorted(peaks.items()):
+        print(f"peak_{node}_v = {value:.4f}")
+    print(f"peak_v = {max(peaks.values()):.4f}")
+
+    # the same input after predecessors that end in opposite decisions
+    chain = results[2]
+    lasts = (chain[1]["bits"][-1], chain[3]["bits"][-1])
+    if lasts[0] == lasts[1]:
+        print(f"memory: both predecessors ended in {lasts[0]:+.0f}; the test did not run", file=sys.stderr)
+        return 1
+    pair = [decode.decode(chain[i]["bits"], chain[i]["code"], taps, levels) for i in (2, 4)]
+    print(f"memory_mv = {1e3 * abs(pair[0] - pair[1]):.4f}")
+
+    # flash code against the bin of the residue held at the same instant
+    mismatches = 0
+    margin = runner.THERM_MARGIN
+    for c in converted:
+        expected = model.flash_code(c["x2_hold"])
+        distance = np.min(np.abs(c["x2_hold"] - design.THRESHOLDS))
+        if c["code"] != expected and distance > margin:
+            mismatches += 1
+            print(f"THERM of input {c['input']:+.4f} V gives code {c['code']}, x2 {c['x2_hold']:+.4f} V "
+                  f"lies in bin {expected}", file=sys.stderr)
+    print(f"therm_mismatches = {mismatches}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

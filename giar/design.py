@@ -1,0 +1,52 @@
+import numpy as np
+
+N = 64
+T = 500e-9
+VREF = 0.5
+VCM = 0.45
+
+# loop at the typical corner
+K1 = 0.3
+K2 = 0.4
+B = 1.0
+A1 = 3.0
+A2 = 2.0
+U_REF = 0.667
+# centroid of the DAC pulse after the CLK fall, in cycles
+DAC_DELAY = 0.1
+
+# RC product against typical, and the full-scale input in volts
+RC = {"tt": 1.0, "slow": 1.2, "fast": 0.82}
+FULL_SCALE = 0.4
+
+# flash, in volts of x2 (differential)
+DESIGN_RESIDUE = 0.47
+THRESHOLD_SHAPE = np.array([-0.80, -0.35, -0.17, 0.0, 0.17, 0.35, 0.80])
+THRESHOLDS = DESIGN_RESIDUE * THRESHOLD_SHAPE
+HALF_RANGE = 1.25 * DESIGN_RESIDUE
+LEVEL_SHAPE = np.array([-1.025, -0.575, -0.26, -0.085, 0.085, 0.26, 0.575, 1.025])
+
+TAP_BITS = 14
+LEVEL_BITS = 14
+
+
+def tap_weights(delay=DAC_DELAY):
+    """Weight of each decision in x2[N], in units of k1 k2 U_ref."""
+    n = np.arange(N)
+    return N - n - 0.5 - delay
+
+
+def input_weight():
+    """Weight of the input in x2[N]: the input is integrated from the end of the reset half cycle."""
+    return (N - 0.5) ** 2 / 2
+
+
+def design_coefficients(corner="tt"):
+    """Taps (volts per decision) and levels (volts per code) of the ideal loop at a corner."""
+    r = RC[corner]
+    u_ref = U_REF * r
+    k1k2 = K1 * K2 / r
+    scale = u_ref / input_weight()
+    taps = scale * tap_weights()
+    levels = scale * LEVEL_SHAPE * DESIGN_RESIDUE / k1k2
+    return taps, levels

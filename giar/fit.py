@@ -1,0 +1,127 @@
+import numpy as np
+
+from giar import decode, design
+
+
+class FitError(ValueError):
+    pass
+
+
+# a code gets its own level correction only with this many points in it
+POINTS_PER_CODE = 4
+CONDITION_LIMIT = 1e4
+
+
+def read_records(path):
+    """Calibration records, one per line: input in volts, 64 decisions as 0/1, flash code."""
+    records = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            fields = line.split(",")
+            if len(fields) != 3:
+                raise FitError(f"{path}:{number}: expected 'input,bits,code', got {line!r}")
+            try:
+                u = float(fields[0])
+                code = int(fields[2])
+            except ValueError as error:
+                raise FitError(f"{path}:{number}: {error}") from None
+            bits = fields[1].strip()
+            if len(bits) != design.N or set(bits) - {"0", "1"}:
+                raise FitError(f"{path}:{number}: need {design.N} decisions of 0 or 1")
+            if not 0 <= code <= 7:
+                raise FitError(f"{path}:{number}: flash code {code} out of range")
+            records.append((u, np.array([1.0 if c == "1" else -1.0 for c in bits]), code))
+    if not records:
+        raise FitError(f"{path}: no records")
+    return records
+
+
+def write_records(path, records):
+    with open(path, "w") as handle:
+        for u, v, code in records:
+            bits = "".join("1" if x > 0 else "0" for x in v)
+            handle.write(f"{u:.9f},{bits},{code}\n")
+
+
+def tap_basis():
+    """Columns added to the design taps: a constant and a slope in the tap index."""
+    n = np.arange(design.N)
+    return np.stack([np.ones(design.N), (n - (design.N - 1) / 2) / design.N], axis=1)
+
+
+def columns(records, base_levels, corrected_codes):
+    v = np.array([r[1] for r in records])
+    codes = np.array([r[2] for r in records])
+    parts = [v @ tap_basis(), base_levels[codes][:, None], np.ones((len(records), 1))]
+    for code in corrected_codes:
+        parts.append((codes == code).astype(float)[:, None])
+    return np.hstack(parts)
+
+
+def check_system(matrix, points):
+    free = matrix.shape[1]
+    if 3 * free > points:
+        raise FitError(f"{free} free parameters for {points} points: at most a third of the points")
+    norms = np.linalg.norm(matrix, axis=0)
+    if np.any(norms == 0):
+        raise FitError("a parameter has no column: rank deficient")
+    scaled = matrix / norms
+    rank = np.linalg.matrix_rank(scaled)
+    if rank < free:
+        raise FitError(f"rank {rank} of {free}: the inputs do not fix every parameter")
+    condition = np.linalg.cond(scaled)
+    if condition > CONDITION_LIMIT:
+        raise FitError(f"condition number {condition:.3g} over {CONDITION_LIMIT:g}")
+    return condition
+
+
+def fit(records, taps=None, levels=None, corrections=True):
+    """Least-squares fit of the reduced parameter set; returns 64 taps and 8 levels."""
+    design_taps, design_levels = design.design_coefficients()
+    taps = design_taps if taps is None else np.asarray(taps, dtype=float)
+    levels = design_levels if levels is None else np.asarray(levels, dtype=float)
+    points = len(records)
+    codes = np.array([r[2] for r in records])
+    target = np.array([r[0] - np.dot(taps, r[1]) for r in records])
+
+    corrected = []
+    if corrections:
+        counts = np.bincount(codes, minlength=8)
+        for code in np.argsort(-counts, kind="stable"):
+            if counts[code] < POINTS_PER_CODE or 3 * (5 + len(corrected)) > points:
+                break
+            trial = corrected + [int(code)]
+            if len(trial) >= len(set(codes.tolist())) - 1:
+                break
+            try:
+                check_system(columns(records, levels, trial), points)
+            except FitError:
+                break
+            corrected = trial
+
+    matrix = columns(records, levels, corrected)
+    condition = check_system(matrix, points)
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+
+    new_taps = taps + tap_basis() @ solution[:2]
+    new_levels = solution[2] * levels + solution[3]
+    for index, code in enumerate(corrected):
+        new_levels[code] += solution[4 + index]
+    new_taps, new_levels = decode.quantize(new_taps, new_levels)
+    return {"taps": new_taps, "levels": new_levels, "condition": condition,
+            "parameters": matrix.shape[1], "corrected_codes": corrected}
+
+
+def endpoint_error(inputs, estimates):
+    """Errors after the line through the first and last points, in volts."""
+    inputs = np.asarray(inputs, dtype=float)
+    error = np.asarray(estimates, dtype=float) - inputs
+    order = np.argsort(inputs)
+    first, last = order[0], order[-1]
+    if inputs[last] == inputs[first]:
+        raise ValueError("endpoint line needs two distinct inputs")
+    slope = (error[last] - error[first]) / (inputs[last] - inputs[first])
+    return error - (error[first] + slope * (inputs - inputs[first]))

@@ -1,0 +1,28 @@
+import numpy as np
+
+from giar import design, model
+
+CHECK_INPUTS = (-0.36, -0.18, 0.011, 0.19, 0.37)
+
+
+def calibration_inputs(corner, count=12, candidates=1601):
+    """Inputs spread over the range and over the flash codes that the model gives at a corner.
+
+    The range is cut into equal segments; each segment gives the input whose code has occurred
+    least so far, nearest the segment's centre among those. Check inputs are kept apart.
+    """
+    loop = model.Loop(corner)
+    span = 0.95 * design.FULL_SCALE
+    grid = np.linspace(-span, span, candidates)
+    grid = grid[np.min(np.abs(grid[:, None] - np.array(CHECK_INPUTS)), axis=1) > 0.005]
+    codes = np.array([model.flash_code(loop.convert(u)[1]) for u in grid])
+    edges = np.linspace(-span, span, count + 1)
+    counts = np.zeros(8, dtype=int)
+    chosen = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = np.flatnonzero((grid >= low) & (grid < high))
+        centre = (low + high) / 2
+        best = min(inside, key=lambda i: (counts[codes[i]], abs(grid[i] - centre)))
+        counts[codes[best]] += 1
+        chosen.append(float(round(grid[best], 6)))
+    return chosen

@@ -1,0 +1,1 @@
+THERM_MARGIN = 0.02

@@ -1,0 +1,37 @@
+import numpy as np
+import pytest
+
+from giar import waves
+
+
+def test_crossings_known_answer():
+    time = np.linspace(0, 4e-6, 4001)
+    clock = 0.6 + 0.6 * np.sin(2 * np.pi * (time - 0.1e-6) / 1e-6)
+    rises = waves.crossings(time, clock, 0.6, rising=True)
+    falls = waves.crossings(time, clock, 0.6, rising=False)
+    assert rises == pytest.approx([0.1e-6, 1.1e-6, 2.1e-6, 3.1e-6], abs=1e-10)
+    assert falls == pytest.approx([0.6e-6, 1.6e-6, 2.6e-6, 3.6e-6], abs=1e-10)
+
+
+def test_stable_window_both_sides():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 7), 1.0, 0.0)
+    before, after = waves.stable_window(time, signal, 0.5, 3.0)
+    assert before == pytest.approx(1.0, abs=0.02)
+    assert after == pytest.approx(4.0, abs=0.02)
+    before, after = waves.stable_window(time, signal, 0.5, 6.0)
+    assert before == pytest.approx(4.0, abs=0.02)
+    assert after == pytest.approx(1.0, abs=0.02)
+
+
+def test_wrdata_read_and_garbage(tmp_path):
+    good = tmp_path / "w.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    data = waves.read_wrdata(good)
+    assert data["v(b)"] == pytest.approx([2, 4])
+    for text in ("v(a) v(b)\n0 1\n", "time v(a)\n0 1\n1e-9 x\n", "time v(a)\n0 1 2\n1 2 3\n",
+                 "time v(a)\n1 1\n0 2\n", ""):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(waves.WaveError):
+            waves.read_wrdata(bad)

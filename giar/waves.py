@@ -1,0 +1,48 @@
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Vectors from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise WaveError(f"{path}: no 'time' header line")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise WaveError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def at(time, signal, when):
+    return np.interp(when, time, signal)
+
+
+def stable_window(time, signal, level, when):
+    """Time that signal last crossed level before when, and next crossed it after."""
+    both = np.sort(np.concatenate([crossings(time, signal, level, True),
+                                   crossings(time, signal, level, False)]))
+    before = both[both < when]
+    after = both[both > when]
+    return (when - before[-1] if before.size else np.inf,
+            after[0] - when if after.size else np.inf)
