@@ -1,1 +1,149 @@
+"""Chains of back-to-back transistor conversions, each chain one ngspice run, in a pool of workers."""
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from giar import design, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+FIRST_CYCLE0 = 1.0e-6
+CONVERSION = design.N * design.T
+# a flash code may differ from the bin of x2 this close to a threshold (three comparator sigmas)
 THERM_MARGIN = 0.02
+SAMPLE_DELAY = 100e-9
+
+SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
+         "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def input_source(name, inputs, sign):
+    """PWL input that steps at each conversion's cycle-0 rise, where giar_ctrl strobes chan."""
+    points = [(0.0, design.VCM + sign * inputs[0] / 2)]
+    for k, u in enumerate(inputs[1:], 1):
+        start = FIRST_CYCLE0 + k * CONVERSION
+        points.append((start, points[-1][1]))
+        points.append((start + 10e-9, design.VCM + sign * u / 2))
+    pwl = " ".join(f"{t:.10g} {v:.6f}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({pwl})"
+
+
+def deck(inputs, header, netlist):
+    stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
+    controller = ROOT / "rtl/giar_ctrl_cosim.spice"
+    return f"""giar converter chain
+.include {header}
+.include {netlist}
+.include {controller}
+
+vdda vdda_src 0 {{vdd}}
+rdda vdda_src vdda 1
+cdda vdda 0 1n
+vref vref_src 0 {design.VREF}
+rref vref_src vref 5
+cref vref 0 1n
+vvcm vcm_src 0 {design.VCM}
+rvcm vcm_src vcm 10
+cvcm vcm 0 1n
+
+{input_source("inp", inputs, +1)}
+{input_source("inn", inputs, -1)}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+vclk clk_src 0 pulse(0 {{vdd}} {FIRST_CYCLE0 - design.T:.10g} 1n 1n 249n 500n)
+rclk clk_src clk 200
+ven en_src 0 pwl(0 0 50n 0 51n {{vdd}})
+ren en_src en 1k
+vrst rst_src 0 pwl(0 0 100n 0 101n {{vdd}})
+rrst rst_src rst_n 1k
+
+xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
+xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim
+
+.options method=gear reltol=1e-4
+.save {" ".join(SAVED)}
+.tran 1n {stop:.10g} 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt {" ".join(SAVED)}
+.endc
+.end
+"""
+
+
+def simulate(index, inputs, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = deck(inputs, header, netlist).replace("$ROOT", str(ROOT))
+    (folder / "chain.sp").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"chain {index}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
+    return conversions(waves.read_wrdata(folder / "waves.txt"), inputs)
+
+
+def conversions(data, inputs):
+    """Decisions, flash code, held residue and peaks of each conversion in a chain."""
+    time = data["time"]
+    vdd = np.max(data["v(clk)"])
+    half = vdd / 2
+    rises = waves.crossings(time, data["v(clk)"], half, rising=True)
+    holds = waves.crossings(time, data["v(xdut.hold)"], half, rising=True)
+    chans = waves.crossings(time, data["v(chan)"], half, rising=True)
+    if len(holds) < len(inputs) + 1:
+        raise RuntimeError(f"{len(holds)} cycle-0 starts for {len(inputs)} conversions")
+    results = []
+    for k, u in enumerate(inputs):
+        start = holds[k]
+        first = np.searchsorted(rises, start - 20e-9)
+        edges = rises[first + 1:first + design.N + 2]
+        if len(edges) < design.N + 1:
+            raise RuntimeError(f"conversion {k}: the run ends before its flash code is taken")
+        if k > 0 and not np.any(np.abs(chans - rises[first]) < 20e-9):
+            raise RuntimeError(f"conversion {k}: the input step at {start:.3e} s has no chan strobe")
+        bits = waves.at(time, data["v(bit_q)"], edges[:design.N] + SAMPLE_DELAY) > half
+        read = edges[design.N] + SAMPLE_DELAY
+        code = sum(int(waves.at(time, data[f"v(code{i})"], read) > half) << i for i in range(3))
+        valid = bool(waves.at(time, data["v(valid)"], read) > half)
+        end = holds[k + 1]
+        x2 = waves.at(time, data["v(xdut.x2p)"] - data["v(xdut.x2n)"], end - 0.5e-9)
+        span = (time >= start) & (time <= end)
+        vcm = data["v(vcm)"][span]
+        peaks = {node: float(np.max(np.abs(data[f"v(xdut.{node})"][span] - vcm)))
+                 for node in ("x1p", "x1n", "x2p", "x2n")}
+        results.append({"input": u, "bits": np.where(bits, 1.0, -1.0), "code": code,
+                        "valid": valid, "x2_hold": float(x2), "peaks": peaks})
+    return results
+
+
+def run_chains(chains, workers=3):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/chains"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(simulate, i, inputs, base / f"chain{i}") for i, inputs in enumerate(chains)]
+        results = [job.result() for job in jobs]
+    for i, chain in enumerate(results):
+        if chain[0]["valid"]:
+            raise RuntimeError(f"chain {i}: the settling conversion after enable was strobed valid")
+        late = [c["input"] for c in chain[1:] if not c["valid"]]
+        if late:
+            raise RuntimeError(f"chain {i}: results of {late} were not strobed valid")
+    return results

@@ -39,10 +39,11 @@ def at(time, signal, when):
 
 
 def stable_window(time, signal, level, when):
-    """Time that signal last crossed level before when, and next crossed it after."""
+    """Time that signal has held its level before when, and holds it after; the record's ends
+    bound both."""
     both = np.sort(np.concatenate([crossings(time, signal, level, True),
                                    crossings(time, signal, level, False)]))
     before = both[both < when]
     after = both[both > when]
-    return (when - before[-1] if before.size else np.inf,
-            after[0] - when if after.size else np.inf)
+    return (when - (before[-1] if before.size else time[0]),
+            (after[0] if after.size else time[-1]) - when)

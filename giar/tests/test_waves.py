@@ -22,6 +22,9 @@ def test_stable_window_both_sides():
     before, after = waves.stable_window(time, signal, 0.5, 6.0)
     assert before == pytest.approx(4.0, abs=0.02)
     assert after == pytest.approx(1.0, abs=0.02)
+    before, after = waves.stable_window(time, signal, 0.5, 8.0)
+    assert before == pytest.approx(1.0, abs=0.02)
+    assert after == pytest.approx(2.0, abs=0.02)
 
 
 def test_wrdata_read_and_garbage(tmp_path):
