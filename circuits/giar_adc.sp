@@ -1,3 +1,94 @@
 .subckt giar_adc vdda vssa inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6
-r_stub vdda vssa 1g
+
+* loop
+xint1 vdda vssa en vcm rst inp inn vgp vgn x1p x1n giar_int1
+xint2 vdda vssa en vcm rst x1p x1n x2p x2n giar_int2
+xdac vdda vssa vref clkdac den pol vgp vgn giar_dac
+xcmp vdda vssa strobe inp inn x1p x1n x2p x2n decision giar_cmp
+
+* residue path
+xsmp vdda vssa hold vcm vmid x2p x2n rp rn giar_sampler
+xflash vdda vssa vref fstrobe rp rn vmid flash0 flash1 flash2 flash3 flash4 flash5 flash6 giar_flash
+
+* wire estimates for the nets that cross the macro: x1p, x1n, x2p, x2n, vgp and vgn run about 200 um
+* each (near 30 fF) beside 4 to 10 pF of integrating capacitance, so they are left to the blocks' own loads
+
+* clock, enable and c0 inputs
+xclkbuf clkb clk vdda vssa sg13g2_buf_4       ; drives the flops, the gates and three delay lines
+xclkinv clkn clkb vdda vssa sg13g2_inv_2      ; strobe, flash and den gating
+xenbuf enb en vdda vssa sg13g2_buf_1          ; flop resets, so every flop starts low with en low
+xc0buf c0a c0 vdda vssa sg13g2_buf_1          ; input buffer for c0
+xc0dly1 c0m c0a vdda vssa sg13g2_dlygate4sd3_1 ; c0 must move after clkb at the fall that changes it
+xc0dly2 c0b c0m vdda vssa sg13g2_dlygate4sd3_1 ; second stage, 0.7 ns at fast in all
+
+* late-rising clock: rises about 3 ns after clkb, falls with it
+xrclkd clkb clkrc vssa rppd w=0.5u l=100u     ; 52 kohm, with 74 fF about 3 ns
+xcclkd clkrc vssa cap_cmim w=7u l=7u          ; 74 fF
+xclkd1 clkdn clkrc vdda vssa sg13g2_inv_1     ; squares the rc ramp
+xclkd2 clkd clkdn vdda vssa sg13g2_inv_1      ; restores the polarity
+xclkg clkg clkb clkd vdda vssa sg13g2_and2_1  ; late rise keeps rst and the strobe clear of the flops' clock-to-q
+
+* cycle-0 flag, taken at the clk rise
+xq0 q0 q0n clkb c0b enb vdda vssa sg13g2_dfrbp_1 ; high during cycle 0
+xholdbuf hold q0 vdda vssa sg13g2_buf_2         ; sampler switch drivers
+xwhold hold vssa cap_cmim w=5u l=5u             ; wire estimate, 38 fF for 250 um to the sampler
+
+* integrator reset: q0 delayed by 8 ns (at least 5 ns at fast), and only while clk is high
+xrq0d q0 q0rc vssa rppd w=0.5u l=100u         ; 52 kohm, with 216 fF about 8 ns
+xcq0d q0rc vssa cap_cmim w=12u l=12u          ; 216 fF
+xq0d1 q0dn q0rc vdda vssa sg13g2_inv_1        ; squares the rc ramp
+xq0d2 q0d q0dn vdda vssa sg13g2_inv_1         ; restores the polarity
+xrsta rsta q0 q0d clkg vdda vssa sg13g2_and3_1 ; q0 ends the pulse before clkg rises in cycle 1
+xrstbuf rst rsta vdda vssa sg13g2_buf_2        ; four reset switches in two integrators
+xwrst rst vssa cap_cmim w=5u l=5u              ; wire estimate, 38 fF for 250 um to both integrators
+
+* rst delayed about 3 ns, so that the cycle-0 strobe waits for the reset switches to open
+xrrstd rst rstrc vssa rppd w=0.5u l=100u       ; 52 kohm, with 74 fF about 3 ns
+xcrstd rstrc vssa cap_cmim w=7u l=7u           ; 74 fF
+xrstd1 rstdn rstrc vdda vssa sg13g2_inv_1      ; squares the rc ramp
+xrstd2 rstd rstdn vdda vssa sg13g2_inv_1       ; restores the polarity
+
+* Loop comparator strobe. In cycles 1 to 63 it follows clkg, gated by c0, which has been stable
+* for half a cycle at that edge, so no decision is taken at the rise that starts cycle 0. In
+* cycle 0 a second strobe runs from rst off to the next rise, and the late rise of clkg leaves
+* the comparator about 3 ns to precharge before the cycle-1 strobe.
+xstrn stroben c0b clkg vdda vssa sg13g2_nor2b_1     ; clkg and not c0
+xstr0 strobe0 q0n clkb rstd vdda vssa sg13g2_nor3_1 ; q0, clk low and rst off
+xstror strobea strobe0 stroben vdda vssa sg13g2_or2_1 ; either strobe
+xstrbuf strobe strobea vdda vssa sg13g2_buf_4       ; strongarm clock load
+xwstrobe strobe vssa cap_cmim w=5u l=5u             ; wire estimate, 38 fF for 250 um to the comparator
+
+* flash strobe from the fall in cycle 0 to the rise of cycle 1
+xfsa fstrobea q0n clkb vdda vssa sg13g2_nor2_1  ; q0 and clk low
+xfsbuf fstrobe fstrobea vdda vssa sg13g2_buf_4  ; seven strongarm clock loads
+xwfstrobe fstrobe vssa cap_cmim w=5u l=5u       ; wire estimate, 38 fF for 250 um along the flash row
+
+* DAC flop clock, clk fall plus about 19 ns, covering the cycle-0 decision at slow
+xrdclk clkn dclkrc vssa rppd w=0.5u l=100u      ; 52 kohm, with 486 fF about 19 ns
+xcdclk dclkrc vssa cap_cmim w=18u l=18u         ; 486 fF
+xdclk1 dclkn dclkrc vdda vssa sg13g2_inv_1      ; squares the rc ramp
+xdclk2 dclk dclkn vdda vssa sg13g2_inv_1        ; restores the polarity
+xpol pol poln dclk decision enb vdda vssa sg13g2_dfrbp_1 ; pol = 1 means v = +1
+xbitbuf bit pol vdda vssa sg13g2_buf_2          ; output to the control logic
+
+* discharge enable, about 3 ns after the DAC flop clock and low from the clk rise
+xrdend dclk dclkdrc vssa rppd w=0.5u l=100u     ; 52 kohm, with 74 fF about 3 ns
+xcdend dclkdrc vssa cap_cmim w=7u l=7u          ; 74 fF
+xdend1 dclkdn dclkdrc vdda vssa sg13g2_inv_1    ; squares the rc ramp
+xdend2 dclkd dclkdn vdda vssa sg13g2_inv_1      ; restores the polarity
+xdena den dclkd clkn vdda vssa sg13g2_and2_2    ; clkn ends it at the rise
+xwden den vssa cap_cmim w=5u l=5u               ; wire estimate, 38 fF for 250 um to the DAC
+
+* DAC charge clock, clkg, so that den is low before the charge switches close
+xclkdac clkdac clkg vdda vssa sg13g2_buf_2      ; DAC phase generator
+xwclkdac clkdac vssa cap_cmim w=5u l=5u         ; wire estimate, 38 fF for 250 um to the DAC
+
+* thermometer outputs
+xth0 th0 flash0 vdda vssa sg13g2_buf_1          ; drives the route to the control logic
+xth1 th1 flash1 vdda vssa sg13g2_buf_1          ; as xth0
+xth2 th2 flash2 vdda vssa sg13g2_buf_1          ; as xth0
+xth3 th3 flash3 vdda vssa sg13g2_buf_1          ; as xth0
+xth4 th4 flash4 vdda vssa sg13g2_buf_1          ; as xth0
+xth5 th5 flash5 vdda vssa sg13g2_buf_1          ; as xth0
+xth6 th6 flash6 vdda vssa sg13g2_buf_1          ; as xth0
 .ends
