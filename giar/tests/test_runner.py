@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from giar import design, runner
+
+VDD = 1.2
+STEP = 1e-9
+
+
+def square(time, starts, width):
+    signal = np.zeros_like(time)
+    for start in starts:
+        signal[(time >= start) & (time < start + width)] = VDD
+    return signal
+
+
+def held(time, changes, values):
+    """A level that takes values[i] from changes[i] on."""
+    signal = np.full_like(time, values[0])
+    for when, value in zip(changes, values):
+        signal[time >= when] = value
+    return signal
+
+
+def chain(decisions, codes, residues, valid_from=1):
+    """Waveforms of a chain as giar_ctrl and the macro would give them, with known contents."""
+    count = len(decisions)
+    period = design.T
+    stop = runner.FIRST_CYCLE0 + count * runner.CONVERSION + 1.3 * period
+    time = np.arange(0, stop, STEP)
+    rises = np.arange(runner.FIRST_CYCLE0 - period, stop, period)
+    cycle0 = runner.FIRST_CYCLE0 + runner.CONVERSION * np.arange(count + 1)
+    data = {"time": time,
+            "v(clk)": square(time, rises, period / 2),
+            "v(xdut.hold)": square(time, cycle0 + 2e-9, period),
+            "v(chan)": square(time, cycle0 + 1e-9, period),
+            "v(vcm)": np.full_like(time, design.VCM)}
+
+    # bit_q after the rise that starts cycle n + 1 holds v[n]
+    changes, values = [0.0], [0.0]
+    for k in range(count):
+        for n in range(design.N):
+            changes.append(cycle0[k] + (n + 1) * period + 1e-9)
+            values.append(VDD if decisions[k][n] > 0 else 0.0)
+    data["v(bit_q)"] = held(time, changes, values)
+
+    # code and valid after the rise that starts cycle 1 of the next conversion
+    reads = cycle0[1:] + period + 1e-9
+    for bit in range(3):
+        data[f"v(code{bit})"] = held(time, [0.0] + list(reads),
+                                     [0.0] + [VDD * ((c >> bit) & 1) for c in codes])
+    data["v(valid)"] = square(time, reads[valid_from:], period)
+
+    # x2 ramps from the reset, 10 ns after each hold, and meets its residue at the next hold
+    x2 = np.zeros_like(time)
+    for k in range(count):
+        start = cycle0[k] + 10e-9
+        inside = (time >= start) & (time < cycle0[k + 1] + 10e-9)
+        x2[inside] = residues[k] * (time[inside] - start) / (runner.CONVERSION - 8e-9)
+    data["v(xdut.x2p)"] = design.VCM + x2 / 2
+    data["v(xdut.x2n)"] = design.VCM - x2 / 2
+    data["v(xdut.x1p)"] = design.VCM + 0.1 * np.sin(time / 1e-6)
+    data["v(xdut.x1n)"] = design.VCM - 0.05 * np.sin(time / 1e-6)
+    return data
+
+
+def test_conversions_known_contents():
+    rng = np.random.default_rng(3)
+    decisions = [np.where(rng.random(design.N) > 0.5, 1.0, -1.0) for _ in range(2)]
+    decisions[1][0], decisions[1][-1] = 1.0, -1.0
+    data = chain(decisions, codes=[5, 2], residues=[0.123, -0.2])
+    results = runner.conversions(data, [0.1, -0.3])
+    for k in range(2):
+        assert np.array_equal(results[k]["bits"], decisions[k])
+    assert [r["code"] for r in results] == [5, 2]
+    assert [r["valid"] for r in results] == [False, True]
+    assert results[0]["x2_hold"] == pytest.approx(0.123, abs=1e-3)
+    assert results[1]["x2_hold"] == pytest.approx(-0.2, abs=1e-3)
+    assert results[0]["peaks"]["x1p"] == pytest.approx(0.1, abs=1e-3)
+    assert results[0]["peaks"]["x1n"] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_conversions_refuse_a_short_record():
+    decisions = [np.ones(design.N)] * 2
+    data = chain(decisions, codes=[3, 4], residues=[0.0, 0.0])
+    cut = data["time"] < runner.FIRST_CYCLE0 + 2 * runner.CONVERSION + 0.2 * design.T
+    short = {name: values[cut] for name, values in data.items()}
+    with pytest.raises(RuntimeError):
+        runner.conversions(short, [0.1, 0.2])
+
+
+def test_conversions_refuse_an_input_step_without_chan():
+    decisions = [np.ones(design.N)] * 2
+    data = chain(decisions, codes=[3, 4], residues=[0.0, 0.0])
+    data["v(chan)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="chan"):
+        runner.conversions(data, [0.1, 0.2])

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Entries are grouped by
+block.
+
+## OTA, references and integrators
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Mirror ratios off by up to a factor of two | In this PDK the threshold depends on finger width: one 60 to 64 um NMOS finger conducts far more than 4 um fingers | Equal finger widths (ng) in every mirror |
+| The integrator latched in reset, and the first loop-gain operating point found the input pair off | A switch across each C1, or a DC path from output to gate, ties the input common mode to the output common mode | Differential reset (x1p to x1n and vgp to vgn), which equalizes the charge on both C1; the loops bench closes DC from the virtual ground with 10 MOhm |
+| CMFB phase margin 23 deg | All load current came from the CMFB pair, so the large load gates put a low pole on the CMFB node | Loads split into a fixed diode copy and a small CMFB device |
+| DC gain 50 dB | The NMOS intrinsic gain is only 35 to 40 at Vds of 0.3 to 0.45 V, against integrator loads of about 83 kOhm | Cascoded first stage with a tracking cascode bias, 70 to 75 dB |
+| Cascode in triode, output stuck at 0.375 V at slow | A single 120 um PMOS finger needs Vsg of 0.71 V against 0.48 V with 10 um fingers | 10 um fingers in the second-stage PMOS |
+| DAC charge left on C_D of 2e-3 at the cycle end | The class-A sink was limited to its quiescent current during the DAC pulse | Capacitively coupled class-AB sink, more pair current, smaller Miller capacitor |
+| Reset switch of 3.1 kOhm at slow (30 ns) | 4/8 um switches at 0.45 V | 16/32 um switches, 455 Ohm |
+| Systematic offset of -1.26 mV | The 50 dB gain | Gone (-0.02 mV) at 72 dB |
+| Operating point failed at slow in the loops bench | Convergence with gmin and source stepping | Nodesets and a second operating point |
+
+## Loop comparator, sampler and flash
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Kickback moved the held residue by 200 mV and the taps by 280 mV, trip points off by more than 40 mV | Input channels form under floating gates when the tail rises; equal-size kickback dummies made it worse because they switch faster than the channels form | Weak tail that turns the pairs on over a few ns, and each ladder tap held on its own capacitor matched to the residue node during the strobe |
+| The residue node behaved as floating for fast kicks | The VCM-side hold switch was about 3 kOhm | 8/16 um VCM switches, about 200 Ohm |
+| Sampler gain fell from 0.955 to 0.905 during the decision | Gate capacitance grows while the comparators evaluate | Ladder re-chosen at 68 units for the gain seen during the decision |
+| Flash bench failed its operating point at slow | Eight latches with floating tails | The bench starts from zero with a supply ramp |
+| Mid-tap switch too slow at slow (37 ns) | 0.5 um switch | 4 um mid-tap switches, 2/4 um tracking switches, 1 pF on vmid |
+| Reference switch nearly off at slow near the 0.42 V tap | 0.3 um NMOS | 1 um switch and a longer bench cycle |
+
+## Conversion control and macro sequencing
+
+| Failure | Cause | Fix |
+|---|---|---|
+| RST formed as delayed q0 AND CLK would pulse for about 8 ns at the rise of cycle 1 | q0d is still high when CLK rises | rst = q0 AND q0d AND clkg, with clkg rising about 3 ns after CLK |
+| CLK AND NOT C0 could glitch at the fall of cycle 0 | C0 can move before the macro's clock buffer | C0 delayed by two delay cells and gated with clkg, which falls with the buffered clock |
+| d_cosim ran silently with no ports when its compiled module was not found | An unexpanded `$ROOT` in an included file; ngspice only warns | `$ROOT` is expanded in every deck that includes the controller |
+| Icarus 13 `$isunknown` returned 1 on an all-known 104-bit concatenation | Simulator fault | The reduction `^{...} === 1'bx` |
+| The first RTL testbench missed valid strobed with en low in cycle 0 | Missing scenario | A scenario that drops en in cycle 0 |
+| Resetting the counter to cycle 0 cost 64 idle cycles in every transistor run | The first cycle 0 came 64 rises after reset | Reset lands in cycle 62, so the first conversion starts at the second rise |
+| The macro's operating point failed once the flash comparators clamp their tails | Latches and clamped tails with no defined state | Transistor runs of the macro start from zero with a supply ramp (uic) |
+
+## Simulation time
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A transistor conversion took far more than the two CPU minutes budgeted (a 4 us profile ran 8,000 time points at 46 ms each) | ngspice cuts trtol to 1 for the whole circuit when XSPICE devices (the d_cosim controller and its bridges) are present, and reltol was 1e-4 | `xtrtol=7` and reltol 1e-3 in the macro's transients |
