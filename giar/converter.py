@@ -9,27 +9,28 @@ from giar import decode, design, fit, inputs, model, runner
 FULL = design.FULL_SCALE
 
 
-def memory_pair(corner, near=0.2):
-    """Two predecessors near +-near whose last decisions differ in the model."""
+def memory_pair(corner, calibration):
+    """Two calibration inputs whose last decisions differ in the model, to precede a check input."""
     loop = model.Loop(corner)
-    candidates = np.linspace(near - 0.02, near + 0.02, 41)
     last = {}
-    for u in candidates:
-        last.setdefault(int(loop.convert(u)[0][-1]), float(round(u, 5)))
-        if len(last) == 2:
-            return last[1], last[-1]
-    raise RuntimeError(f"no predecessors near {near} V end in opposite decisions")
+    for u in calibration:
+        last.setdefault(int(loop.convert(u)[0][-1]), u)
+    if len(last) < 2:
+        raise RuntimeError(f"no two calibration inputs end in opposite decisions at {corner}")
+    return last[1], last[-1]
 
 
 def plan(corner):
+    """Three chains; each starts with a settling conversion, which the first two make at full scale."""
     calibration = inputs.calibration_inputs(corner)
     checks = list(inputs.CHECK_INPUTS)
     worst = float(round(model.dense_sweep(corner, 801)["worst_input"], 5))
-    ends_high, ends_low = memory_pair(corner)
+    ends_high, ends_low = memory_pair(corner, calibration)
+    rest = [u for u in calibration if u not in (ends_high, ends_low)] + [checks[1], checks[3], worst]
     chains = [
-        [FULL, checks[0]] + calibration[0::3] + [checks[1], worst],
-        [-FULL, checks[4]] + calibration[1::3] + [checks[3]],
-        [0.0, ends_high, checks[2], ends_low, checks[2]] + calibration[2::3],
+        [FULL, checks[0]] + rest[0:5],
+        [-FULL, checks[4]] + rest[5:10],
+        [0.0, ends_high, checks[2], ends_low, checks[2]] + rest[10:],
     ]
     return chains, calibration, checks, worst
 

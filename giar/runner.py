@@ -1,6 +1,7 @@
 """Chains of back-to-back transistor conversions, each chain one ngspice run, in a pool of workers."""
 import concurrent.futures
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -137,9 +138,14 @@ def conversions(data, inputs):
 
 def run_chains(chains, workers=3):
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/chains"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(simulate, i, inputs, base / f"chain{i}") for i, inputs in enumerate(chains)]
         results = [job.result() for job in jobs]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"ngspice CPU: {cpu:.0f} s for {sum(map(len, chains))} conversions, "
+          f"{cpu / sum(map(len, chains)):.0f} s each")
     for i, chain in enumerate(results):
         if chain[0]["valid"]:
             raise RuntimeError(f"chain {i}: the settling conversion after enable was strobed valid")
