@@ -40,7 +40,7 @@ xgp rep vgn rep lo sg13_lv_nmos w=72u l=3u ng=6
 xgn rep vgp rep lo sg13_lv_nmos w=72u l=3u ng=6
 xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
 
-* integrator 1 passives and reset switches, as in giar_int1
+* integrator 1 passives, reset switches and the open start-up pin, as in giar_int1
 xrsp vcm inp lo rppd w=2u l=7.4u
 xrsn vcm inn lo rppd w=2u l=7.4u
 xrip inp vgp lo rppd w=1u l=429.2u
@@ -54,6 +54,10 @@ xson x1p rst x1n lo sg13_lv_nmos w=16u l=0.13u
 xsop x1p rstb x1n vdda sg13_lv_pmos w=32u l=0.13u
 xsgn vgp rst vgn lo sg13_lv_nmos w=16u l=0.13u
 xsgp vgp rstb vgn vdda sg13_lv_pmos w=32u l=0.13u
+xhpn vgp lo vcm lo sg13_lv_nmos w=4u l=0.13u
+xhpp vgp vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
+xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
+xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 xdac vdda lo vref clk den vdda vgp vgn giar_dac
 
 * next stages: r2 into integrator 2 (its virtual ground taken as vcm), summer branch, wire as in giar_int1
@@ -80,7 +84,7 @@ xgp rep vgn rep lo sg13_lv_nmos w=72u l=3u ng=6
 xgn rep vgp rep lo sg13_lv_nmos w=72u l=3u ng=6
 xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
 
-* integrator 2 passives and reset switches, as in giar_int2
+* integrator 2 passives, reset switches and the open start-up pin, as in giar_int2
 xr2p vcm vgp lo rppd w=1u l=1206.9u
 xr2n vcm vgn lo rppd w=1u l=1206.9u
 xc2p x2p vgp cap_cmim w=51.58u l=51.58u
@@ -92,6 +96,10 @@ xson x2p rst x2n lo sg13_lv_nmos w=8u l=0.13u
 xsop x2p rstb x2n vdda sg13_lv_pmos w=16u l=0.13u
 xsgn vgp rst vgn lo sg13_lv_nmos w=8u l=0.13u
 xsgp vgp rstb vgn vdda sg13_lv_pmos w=16u l=0.13u
+xhpn vgp lo vcm lo sg13_lv_nmos w=4u l=0.13u
+xhpp vgp vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
+xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
+xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 
 * next stages: summer branch and residue sampler, wire as in giar_int2
 xrsum1 x2p sp lo rppd w=1u l=1160.5u

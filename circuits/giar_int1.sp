@@ -15,9 +15,27 @@ xwx1n x1n vssa cap_cmim w=5.7u l=5.7u        ; 50 ff estimate
 * reset, differential
 * the switches short the outputs and the virtual grounds across, not each capacitor, because a short
 * across each capacitor ties the input common mode to the output and lets the OTA latch with its pair off
-xinv rstb rst vdda vssa sg13g2_inv_1         ; drives about 0.1 pf of switch gates
-xson x1p rst x1n vssa sg13_lv_nmos w=16u l=0.13u ; about 0.45 kohm at slow, tau near 5 ns on the 10 pf pair
-xsop x1p rstb x1n vdda sg13_lv_pmos w=32u l=0.13u ; pmos twice the nmos width
-xsgn vgp rst vgn vssa sg13_lv_nmos w=16u l=0.13u ; same as the output switch
-xsgp vgp rstb vgn vdda sg13_lv_pmos w=32u l=0.13u ; same as the output switch
+xirst rstn rst hold vdda vssa sg13g2_nor2_1   ; reset while held
+xinv rstx rstn vdda vssa sg13g2_inv_1        ; drives about 0.1 pf of switch gates
+xson x1p rstx x1n vssa sg13_lv_nmos w=16u l=0.13u ; about 0.45 kohm at slow, tau near 5 ns on the 10 pf pair
+xsop x1p rstn x1n vdda sg13_lv_pmos w=32u l=0.13u ; pmos twice the nmos width
+xsgn vgp rstx vgn vssa sg13_lv_nmos w=16u l=0.13u ; same as the output switch
+xsgp vgp rstn vgn vdda sg13_lv_pmos w=32u l=0.13u ; same as the output switch
+
+* common-mode pin
+* while held the virtual grounds are tied to vcm and the reset switches are closed, so the ota biases
+* settle with the input common mode in range and the integrating capacitors keep no common-mode
+* charge. Started otherwise, the outputs overshoot, the virtual grounds follow through c1, and the
+* input pair turns off once they fall about 0.1 V below vcm, which the loop through c1 then holds.
+* The pin is not used in reset because c1 on the outputs costs 12 deg of cmfb margin at fast
+xhpn vgp hold vcm vssa sg13_lv_nmos w=4u l=0.13u ; near zero volts across in operation, so no leakage into the virtual ground
+xhpp vgp holdb vcm vdda sg13_lv_pmos w=8u l=0.13u ; pmos twice the nmos width
+xhnn vgn hold vcm vssa sg13_lv_nmos w=4u l=0.13u ; matched to hpn
+xhnp vgn holdb vcm vdda sg13_lv_pmos w=8u l=0.13u ; matched to hpp
+
+* start-up hold, ends about 1 us after en rises, once the ota biases have settled
+xrh en enr vssa rppd w=1u l=1934u             ; 500 kohm
+xch enr vssa cap_cmim w=44.66u l=44.66u       ; 3 pf
+xih hold enr vdda vssa sg13g2_inv_1           ; slow input only at enable
+xihb holdb hold vdda vssa sg13g2_inv_1
 .ends
