@@ -25,7 +25,7 @@ xcp2 hp2 vssa cap_cmim w=15.5u l=15.5u ; as xcm3
 xcp3 hp3 vssa cap_cmim w=15.5u l=15.5u ; as xcm3
 
 * mid-tap decoupling against the sampler's common-mode charge
-xvmid vmid vssa cap_cmim w=26u l=26u ; 1 pF, 17 ns with the 17 kohm tap
+xvmid vmid vssa cap_cmim w=26u l=26u ; 1 pF, 34 ns with the 34 kohm tap
 
 * residue wiring along the comparator row
 xwirep rp vssa cap_cmim w=4u l=4u ; wire estimate, 24 fF for the run past seven comparators

@@ -5,10 +5,10 @@ xclkb clkb clk vdda vssa sg13g2_inv_2
 
 * tail and input pairs, side a takes inn and refp
 xtail tail clkb vdda vdda sg13_lv_pmos w=0.5u l=1u ; weak tail ramps the pairs on over a few ns, so kickback is quasi-static; kit computes as, ad, ps, pd
-xresa xa inn tail vdda sg13_lv_pmos w=3u l=0.4u ; 1.2 um2 per device for offset
-xresb xb inp tail vdda sg13_lv_pmos w=3u l=0.4u ; matched to xresa
-xrefa xa refp tail vdda sg13_lv_pmos w=3u l=0.4u ; reference pair equal to the residue pair so that the trip is exact at equal common mode
-xrefb xb refn tail vdda sg13_lv_pmos w=3u l=0.4u ; matched to xrefa
+xresa xa inn tail vdda sg13_lv_pmos w=5u l=0.4u ; 2 um2 per device, so the offset sigma keeps margin to 8 mV after extraction
+xresb xb inp tail vdda sg13_lv_pmos w=5u l=0.4u ; matched to xresa
+xrefa xa refp tail vdda sg13_lv_pmos w=5u l=0.4u ; reference pair equal to the residue pair so that the trip is exact at equal common mode
+xrefb xb refn tail vdda sg13_lv_pmos w=5u l=0.4u ; matched to xrefa
 
 * regenerative latch
 xlpa oa ob xa vdda sg13_lv_pmos w=1u l=0.13u ; fast regeneration

@@ -11,10 +11,9 @@ xnortrack track hold1 park vdda vssa sg13g2_nor2_1
 xinvtrack trackb track vdda vssa sg13g2_inv_1
 xdelay2 trackb1 trackb vdda vssa sg13g2_dlygate4sd3_1
 xandpark park hold trackb1 vdda vssa sg13g2_and2_1
-xinvpark parkb park vdda vssa sg13g2_inv_1
 
 * hold capacitors, crossed so that rp - rn = +g (x2p - x2n)
-xholdp ap rp cap_cmim w=28.6u l=28.6u ; 1.23 pF, gain 0.955 against seven gates, kT/C 0.06 mV; bottom plate on the driven side
+xholdp ap rp cap_cmim w=28.6u l=28.6u ; 1.23 pF, gain 0.936 at tt against seven gates, kT/C 0.06 mV; bottom plate on the driven side
 xholdn an rn cap_cmim w=28.6u l=28.6u ; matched to xholdp
 
 * comparator-side plates to the mid-tap
@@ -30,8 +29,9 @@ xtrknn an track x2p vssa sg13_lv_nmos w=2u l=0.13u ; matched to xtrkpn
 xtrknp an trackb x2p vdda sg13_lv_pmos w=4u l=0.13u ; matched to xtrkpp
 
 * x2-side plates to vcm in hold
-xparkpn ap park vcm vssa sg13_lv_nmos w=8u l=0.13u ; about 200 ohm with xparkpp, so the hold capacitor grounds the residue for fast kickback
-xparkpp ap parkb vcm vdda sg13_lv_pmos w=16u l=0.13u ; twice the nmos width for mobility
-xparknn an park vcm vssa sg13_lv_nmos w=8u l=0.13u ; matched to xparkpn
-xparknp an parkb vcm vdda sg13_lv_pmos w=16u l=0.13u ; matched to xparkpp
+* The strobe's kickback current returns to vcm through these switches, and their drop moves the
+* residue's common mode against the grounded reference caps, which shifts every trip outward.
+* A pmos partner would be off at 0.45 V, and the long nmos has the lower threshold.
+xparkpn ap park vcm vssa sg13_lv_nmos w=40u l=0.5u ; about 120 ohm at slow, where 8u/0.13u measured 1.1 kohm
+xparknn an park vcm vssa sg13_lv_nmos w=40u l=0.5u ; matched to xparkpn
 .ends

@@ -16,6 +16,9 @@ block.
 | Reset switch of 3.1 kOhm at slow (30 ns) | 4/8 um switches at 0.45 V | 16/32 um switches, 455 Ohm |
 | Systematic offset of -1.26 mV | The 50 dB gain | Gone (-0.02 mV) at 72 dB |
 | Operating point failed at slow in the loops bench | Convergence with gmin and source stepping | Nodesets and a second operating point |
+| After a supply ramp from zero the integrator outputs went to about 1 V, then stuck at 0 V | At enable the pair current rises before the fixed load share, C1 carries the virtual grounds up, and the pair current grows about 30% with its tail Vds, beyond the CMFB range; on the return the virtual grounds fall about 0.1 V below VCM, the NMOS pair turns off, and the loop through C1 holds it off | Start-up hold: for about 1 us after EN the reset switches are closed and the virtual grounds are tied to VCM; the start bench prints the common mode 2 us after EN (row cm_start) |
+| A wider CMFB (split degenerated tail) left 31 to 53 mV of common-mode error and still collapsed at fast | The start overshoot remained | Not used |
+| Tying the virtual grounds to VCM in every reset cut the CMFB phase margin in reset to 42.2 deg at fast | C1 then loads the outputs for common mode | The tie acts during the start-up hold only |
 
 ## Loop comparator, sampler and flash
 
@@ -27,6 +30,10 @@ block.
 | Flash bench failed its operating point at slow | Eight latches with floating tails | The bench starts from zero with a supply ramp |
 | Mid-tap switch too slow at slow (37 ns) | 0.5 um switch | 4 um mid-tap switches, 2/4 um tracking switches, 1 pF on vmid |
 | Reference switch nearly off at slow near the 0.42 V tap | 0.3 um NMOS | 1 um switch and a longer bench cycle |
+| Flash trip points wide at slow (±94, ±188, ±411 mV against ±80, ±165, ±376) | The switches from the x2-side hold plates to VCM were nearly off at ss and -40 C, so the comparators' kickback moved the residue common mode about 10 mV against the references during the decision | 40/0.5 um NMOS switches (about 120 Ohm at slow), PMOS partners removed; slow trip error from 34.5 to 5.8 mV |
+| The first flash bench used a 10 ns strobe in 200 ns cycles and cost 2 to 4.5 CPU minutes per mismatch sample | Trip search and offset search in one deck | Split into the flash bench (one comparator's offset, about 12 s a sample) and the trips bench (whole flash behind the sampler with the macro's timing, once per corner) |
+| Flash comparator offset 8.6 mV sigma on five samples on the realistic bench | 1.2 um2 input devices | 2 um2 input devices, 6.55 mV; the larger gates lowered the sampler gain from 0.951 to 0.936, which leaves the trip points 2 to 3% wide (open) |
+| Ladder taps could not be placed within 2% of the intended thresholds with 68 units | Too coarse a unit | 134 equal units with taps 10, 20 and 46 units from the middle |
 
 ## Conversion control and macro sequencing
 
