@@ -2,10 +2,10 @@ giar convert: two DC inputs through the whole macro, with giar_ctrl in d_cosim
 
 .include rtl/giar_ctrl_cosim.spice
 
-* supplies and references, each with its source impedance, ramped from zero in 200 ns
-vdda vdda_src 0 pwl(0 0 200n {vdd})
-rdda vdda_src vdda 1
-cdda vdda 0 1n
+* supply ramped from zero in 200 ns; references with their source impedance
+* The supply is fed directly: a 1 ohm, 1 nF supply network stopped the run with a time step too
+* small at the comparator strobe.
+vdda vdda 0 pwl(0 0 200n {vdd})
 vref vref_src 0 pwl(0 0 200n 0.5)
 rref vref_src vref 5
 cref vref 0 1n

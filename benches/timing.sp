@@ -2,47 +2,49 @@ giar cycle-0 sequence of the macro with giar_ctrl in d_cosim
 
 .include ../rtl/giar_ctrl_cosim.spice
 
-* The first cycle 0 after the control logic's reset starts at 0.7 us. The edges are measured in
+* The run starts from zero with a supply ramp, because the latches give no operating point, and the
+* first cycle 0 after the control logic's reset starts at 1 us. The edges are measured in
 * the last cycle 0 of the run. Every edge comes from CLK and C0, so the first cycle 0 serves, and
 * conversions=1 (about 40 CPU minutes) measures it after a real predecessor.
 .param tconv=32u
 .param conversions=0
 
 * supplies and references
-vdda vdda 0 {vdd}
-vref vrefsrc 0 0.5
+vdda vdda 0 pwl(0 0 200n {vdd})
+vref vrefsrc 0 pwl(0 0 200n 0.5)
 rvref vrefsrc vref 5
 cvref vref 0 1n
-vvcm vcmsrc 0 0.45
+vvcm vcmsrc 0 pwl(0 0 200n 0.45)
 rvcm vcmsrc vcm 10
 cvcm vcm 0 1n
 
 * input, +0.1 V differential
-vinp inpsrc 0 0.5
+vinp inpsrc 0 pwl(0 0 200n 0.5)
 rinp inpsrc inp 1k
-vinn innsrc 0 0.4
+vinn innsrc 0 pwl(0 0 200n 0.4)
 rinn innsrc inn 1k
 
 * clock with 1 ns edges, enable, and the control logic's reset
-vclk clksrc 0 pulse(0 {vdd} 200n 1n 1n 249n 500n)
+vclk clksrc 0 pulse(0 {vdd} 500n 1n 1n 249n 500n)
 rclk clksrc clk 200
-ven ensrc 0 pwl(0 0 50n 0 51n {vdd})
+ven ensrc 0 pwl(0 0 250n 0 251n {vdd})
 ren ensrc en 1k
-vrst rstsrc 0 pwl(0 0 100n 0 101n {vdd})
+vrst rstsrc 0 pwl(0 0 300n 0 301n {vdd})
 rrst rstsrc rst_n 1k
 
 xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
 xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim
 
-.options method=gear
+* XSPICE devices cut trtol to 1 by default, which multiplies the time points of the whole macro
+.options method=gear reltol=1e-3 xtrtol=7
 .save v(vdda) v(clk) v(c0) v(bit) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(valid) v(chan)
 + v(xdut.hold) v(xdut.rst) v(xdut.strobe) v(xdut.fstrobe) v(xdut.pol) v(xdut.den) v(xdut.dclk)
 + v(xdut.decision)
-.tran 10n {700n + conversions * tconv + 1u}
+.tran 10n {1u + conversions * tconv + 1u} 0 10n uic
 
 .control
 run
-meas tran supply find v(vdda) at=10e-9
+meas tran supply find v(vdda) at=900e-9
 let half = supply / 2
 
 * last cycle 0 in the run

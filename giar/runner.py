@@ -31,7 +31,7 @@ def spiceinit(folder):
 
 def input_source(name, inputs, sign):
     """PWL input that steps at each conversion's cycle-0 rise, where giar_ctrl strobes chan."""
-    points = [(0.0, design.VCM + sign * inputs[0] / 2)]
+    points = [(0.0, 0.0), (200e-9, design.VCM + sign * inputs[0] / 2)]
     for k, u in enumerate(inputs[1:], 1):
         start = FIRST_CYCLE0 + k * CONVERSION
         points.append((start, points[-1][1]))
@@ -48,13 +48,11 @@ def deck(inputs, header, netlist):
 .include {netlist}
 .include {controller}
 
-vdda vdda_src 0 {{vdd}}
-rdda vdda_src vdda 1
-cdda vdda 0 1n
-vref vref_src 0 {design.VREF}
+vdda vdda 0 pwl(0 0 200n {{vdd}})
+vref vref_src 0 pwl(0 0 200n {design.VREF})
 rref vref_src vref 5
 cref vref 0 1n
-vvcm vcm_src 0 {design.VCM}
+vvcm vcm_src 0 pwl(0 0 200n {design.VCM})
 rvcm vcm_src vcm 10
 cvcm vcm 0 1n
 
@@ -65,17 +63,17 @@ rinn inn_src inn 1k
 
 vclk clk_src 0 pulse(0 {{vdd}} {FIRST_CYCLE0 - design.T:.10g} 1n 1n 249n 500n)
 rclk clk_src clk 200
-ven en_src 0 pwl(0 0 50n 0 51n {{vdd}})
+ven en_src 0 pwl(0 0 250n 0 251n {{vdd}})
 ren en_src en 1k
-vrst rst_src 0 pwl(0 0 100n 0 101n {{vdd}})
+vrst rst_src 0 pwl(0 0 300n 0 301n {{vdd}})
 rrst rst_src rst_n 1k
 
 xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
 xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 xtrtol=7
 .save {" ".join(SAVED)}
-.tran 1n {stop:.10g} 0 5n
+.tran 10n {stop:.10g} 0 10n uic
 
 .control
 set wr_singlescale
