@@ -21,7 +21,44 @@ only calibration.
                 VREF                      giar_ctrl: sequencer, raw readout (FIR combiner to come)
 ```
 
-RESULTS_TABLE
+## Results
+
+The table is signoff's spec table from the CI run of commit 521a943 (`.ci/run` on a clean clone,
+8 cores); every figure comes from the schematic with estimated wire loads. Rows that are not
+measured or not met are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 |  | dB |  |  |  | not measured |
+| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 |  | dB |  |  |  | not measured (stretch) |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 |  | mV |  |  |  | not measured |
+| Transistors: total power while converting | at most 250 |  | uW |  |  |  | not measured |
+| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 |  | mV |  |  |  | not measured |
+| Transistors: largest residue over the flash half range, calibration and check inputs | at most 0.8 |  |  |  |  |  | not measured |
+| Model against transistors on the five DC codes, same coefficients | at most 2 |  | mV |  |  |  | not measured |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 1.4306 | mV | tt, sigma of 30 samples | 1.4306 | 1.4306 | met on the schematic |
+| Flash comparator offset, extracted | at most 8 | 4.3163 | mV | tt, sigma of 30 samples | 4.3163 | 4.3163 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5531 | MHz | slow | 8.5531 | 8.5531 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 74.895 | deg | slow | 74.895 | 74.895 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 7.4191 | MHz | slow | 7.4191 | 7.4191 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 87.097 | deg | slow | 87.097 | 87.097 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 56.708 | deg | fast | 56.708 | 74.895 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 51.127 | deg | fast | 51.127 | 65.888 | met on the schematic |
+| Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 0.99999 |  | slow | 0.99999 | 1 | met on the schematic |
+| Self-checking bench of the conversion control against its model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed conversion control, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed conversion control, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed conversion control | at most 0 |  |  |  |  |  | not measured |
+| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.744 | met on the schematic |
+| Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.039 | mV | fast | 5.7578 | 12.039 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.916 | mV | fast | 3.6013 | 27.916 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 6.933 | ns | fast | 6.933 | 11.407 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 2.655 | ns | fast | 2.655 | 4.386 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.55 | ns | slow | 242.55 | 246.72 | met on the schematic |
+| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
+| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
+| THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
 
 ## Commands
 
