@@ -188,14 +188,17 @@ module giar_ctrl_tb;
     if (rst_n && $realtime - last_fall > 0.5)
       fail("c0 changed away from a falling edge");
 
+  task automatic count_from_enable();
+    en_rise = $realtime;
+    en_interval++;
+    starts_since_en = 0;
+    seen_valid = 1'b0;
+  endtask
+
   task automatic enable(input logic level);
     en = level;
-    if (level) begin
-      en_rise = $realtime;
-      en_interval++;
-      starts_since_en = 0;
-      seen_valid = 1'b0;
-    end
+    if (level)
+      count_from_enable();
   endtask
 
   task automatic reset_pulse(input realtime width);
@@ -205,12 +208,8 @@ module giar_ctrl_tb;
     #(width - 1);
     rst_n = 1'b1;
     release_time = $realtime;
-    if (en) begin
-      en_rise = $realtime;
-      en_interval++;
-      starts_since_en = 0;
-      seen_valid = 1'b0;
-    end
+    if (en)
+      count_from_enable();
   endtask
 
   task automatic wait_cycles(input int count);
