@@ -64,7 +64,7 @@ measured or not met are listed with their reasons in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients |
+| `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients; the run stops before its first result for now (see `signoff/pending`) |
 | `make test` | What CI runs: builds the d_cosim module, runs the Python and RTL tests, then `signoff run signoff/giar.toml`, and prints `signoff/pending` |
 | `make sweep` | Dense residue sweep of the loop model at every corner (recorded below) |
 
@@ -81,7 +81,7 @@ decided after the reset, and each DAC charge lands a tenth of a cycle after the 
 design coefficients are k1 = 0.3, k2 = 0.4 at typical (moving with 1/RC), summer weights
 b : a1 : a2 = 1 : 3 : 2 in units of U_ref = 0.667 V, and a design residue D = 0.47 V at x2 with
 thresholds at 0, ±0.17 D, ±0.35 D and ±0.80 D. `make sweep` (8001 inputs over full scale at each
-corner, run on this commit's tree) gives:
+corner, run on the loop model of commit 2770816, unchanged since) gives:
 
 | Corner | Largest residue (V) | At input (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) |
 |---|---|---|---|---|---|
@@ -95,10 +95,10 @@ differential, so the per-side swing stays near ±0.22 V.
 ## Simulation time
 
 One transistor conversion of the whole macro, with giar_ctrl in d_cosim, takes about 16 CPU
-minutes on one core here (profile of an 8 us stretch at tt: 3,269 time points in 252 s, 8.4 Newton
-iterations a point at about 9 ms each). That is eight times the two minutes the plan budgeted.
-ngspice cuts trtol to 1 for the whole circuit when XSPICE devices are present, which alone
-tripled the time points; the benches set `xtrtol=7`. The converter bench (66 conversions over three
+minutes on one core here (ngspice's rusage over the first 8 us of the convert deck at tt: 3,269
+time points in 252 s, 8.4 Newton iterations a point at about 9 ms each). That is eight times the
+two minutes budgeted for it. ngspice cuts trtol to 1 for the whole circuit when XSPICE devices
+are present, which nearly tripled the time points; the benches set `xtrtol=7`. The converter bench (66 conversions over three
 corners) therefore stays out of CI until the macro simulates faster, and its rows are pending.
 
 Wall time of each bench in the CI run of commit 521a943 (`.ci/run` on a clean clone, 8 cores,
