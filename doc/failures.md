@@ -53,5 +53,5 @@ block.
 |---|---|---|
 | A transistor conversion took far more than the two CPU minutes budgeted (a 4 us profile ran 8,000 time points at 46 ms each) | ngspice cuts trtol to 1 for the whole circuit when XSPICE devices (the d_cosim controller and its bridges) are present, and reltol was 1e-4 | `xtrtol=7` and reltol 1e-3 in the macro's transients; a conversion still takes about 16 CPU minutes, so the converter bench is not in CI yet (open) |
 | The macro's transient stopped with a time step too small at the comparator strobe or the DAC discharge start, within the first 3 to 8 us | A 1 Ohm, 1 nF supply network in the bench (ngspice: trouble with node vdda) | The benches feed VDDA directly |
-| The convert bench stopped with a time step too small at 36.8 us, 18 ns after a CLK fall, in the CI run of commit 521a943 | Not found; every such stop fell 3 to 20 ns after a clock edge | Open. Reruns of the same deck with itl4=100, gmin=1e-10 or maxord=2 stopped at the same point, the trapezoidal rule at 38.0 us, reltol=1e-4 at 6.8 us (trouble with node vref), and rshunt=1e12 with itl4=100 at 64.25 us, a CLK fall in cycle 62 |
+| The convert bench stopped with a time step too small at 36.8 us, 18 ns after a CLK fall, in the CI run of commit 521a943 | Not found; every such stop fell 3 to 20 ns after a clock edge | Open. Reruns of the same deck with itl4=100, gmin=1e-10 or maxord=2 stopped at the same point, the trapezoidal rule at 38.0 us, reltol=1e-4 at 6.8 us (trouble with node vref), rshunt=1e12 with itl4=100 at 64.25 us, a CLK fall in cycle 62, and a rerun without the 1 nF capacitors on VREF and VCM at 76.75 us |
 | Bench-side kit buffers at the d_cosim inputs cost 48 PSP devices in every macro run | The wrapper modelled the control logic's pins with cells outside the IP | The bridges read the macro's outputs directly, with 5 fF pin loads |
