@@ -26,9 +26,8 @@ def settle_times(time, signals, half, edges):
     """Least time that every signal has held its level before each edge, and after it."""
     setup = hold = np.inf
     for signal in signals:
-        for edge in edges:
-            before, after = waves.stable_window(time, signal, half, edge)
-            setup, hold = min(setup, before), min(hold, after)
+        before, after = waves.stable_window(time, signal, half, edges)
+        setup, hold = min(setup, np.min(before)), min(hold, np.min(after))
     return setup, hold
 
 

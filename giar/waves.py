@@ -39,11 +39,13 @@ def at(time, signal, when):
 
 
 def stable_window(time, signal, level, when):
-    """Time that signal has held its level before when, and holds it after; the record's ends
-    bound both."""
+    """Time that signal has held its level before each instant in when, and holds it after; the
+    record's ends bound both."""
     both = np.sort(np.concatenate([crossings(time, signal, level, True),
                                    crossings(time, signal, level, False)]))
-    before = both[both < when]
-    after = both[both > when]
-    return (when - (before[-1] if before.size else time[0]),
-            (after[0] if after.size else time[-1]) - when)
+    when = np.asarray(when, dtype=float)
+    edges = np.concatenate([[time[0]], both, [time[-1]]])
+    index = np.searchsorted(both, when, side="left")
+    before = edges[index]
+    after = edges[np.searchsorted(both, when, side="right") + 1]
+    return when - before, after - when
