@@ -10,9 +10,12 @@ from giar import decode, design, runner, waves
 INPUTS = (0.25, 0.25, -0.3)
 
 
-def edge_gaps(time, first, second, half, first_rising=True, second_rising=True, within=100e-9):
-    """For each edge of the first signal, the delay to the next edge of the second one."""
+def edge_gaps(time, first, second, half, first_rising=True, second_rising=True, within=100e-9,
+              after=-np.inf):
+    """For each edge of the first signal after a given time, the delay to the next edge of the
+    second one."""
     starts = waves.crossings(time, first, half, first_rising)
+    starts = starts[starts > after]
     ends = waves.crossings(time, second, half, second_rising)
     gaps = []
     for start in starts:
@@ -58,13 +61,15 @@ def main():
     average = np.trapezoid(power[span], time[span]) / (time[span][-1] - time[span][0])
     print(f"power_uw = {1e6 * average:.3f}")
 
-    # cycle-0 sequence
+    # cycle-0 sequence, and the DAC timing from the first conversion on (the supply ramp before
+    # it moves the cells' outputs together)
     hold_to_rst = edge_gaps(time, data["v(xdut.hold)"], data["v(xdut.rst)"], half)
     print(f"hold_to_rst_ns = {1e9 * np.min(hold_to_rst):.3f}")
-    clock_to_den = edge_gaps(time, data["v(xdut.dclk)"], data["v(xdut.den)"], half)
+    clock_to_den = edge_gaps(time, data["v(xdut.dclk)"], data["v(xdut.den)"], half, after=holds[0])
     pol_edges = np.sort(np.concatenate([waves.crossings(time, data["v(xdut.pol)"], half, True),
                                         waves.crossings(time, data["v(xdut.pol)"], half, False)]))
     dens = waves.crossings(time, data["v(xdut.den)"], half, True)
+    dens = dens[dens > holds[0]]
     margins = []
     for den in dens:
         # pol is valid from its own edge in this half cycle, else from the DAC flop clock

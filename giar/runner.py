@@ -42,36 +42,17 @@ def input_source(name, inputs, sign):
 
 def deck(inputs, header, netlist):
     stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
-    controller = ROOT / "rtl/giar_ctrl_cosim.spice"
     return f"""giar converter chain
 .include {header}
 .include {netlist}
-.include {controller}
-
-vdda vdda 0 pwl(0 0 200n {{vdd}})
-vref vref_src 0 pwl(0 0 200n {design.VREF})
-rref vref_src vref 5
-cref vref 0 1n
-vvcm vcm_src 0 pwl(0 0 200n {design.VCM})
-rvcm vcm_src vcm 10
-cvcm vcm 0 1n
+.include {ROOT / "rtl/giar_ctrl_cosim.spice"}
+.include {ROOT / "benches/macro_fixture.sp"}
 
 {input_source("inp", inputs, +1)}
 {input_source("inn", inputs, -1)}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-vclk clk_src 0 pulse(0 {{vdd}} {FIRST_CYCLE0 - design.T:.10g} 1n 1n 249n 500n)
-rclk clk_src clk 200
-ven en_src 0 pwl(0 0 250n 0 251n {{vdd}})
-ren en_src en 1k
-vrst rst_src 0 pwl(0 0 300n 0 301n {{vdd}})
-rrst rst_src rst_n 1k
-
-xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
-xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim
-
-.options method=gear reltol=1e-3 xtrtol=7
 .save {" ".join(SAVED)}
 .tran 10n {stop:.10g} 0 10n uic
 

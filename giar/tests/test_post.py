@@ -23,6 +23,9 @@ def test_edge_gaps_known_answer_and_direction():
     assert np.sort(falls) == pytest.approx([105e-9, 108e-9], abs=0.2e-9)
     # nothing within the window
     assert post_convert.edge_gaps(time, rst, hold, 0.6).size == 0
+    # only the edges after a given time
+    later = post_convert.edge_gaps(time, hold, rst, 0.6, after=500e-9)
+    assert later == pytest.approx([5e-9], abs=0.2e-9)
 
 
 def test_settle_times_takes_the_worst_signal_in_either_order():

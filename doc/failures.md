@@ -53,5 +53,10 @@ block.
 |---|---|---|
 | A transistor conversion took far more than the two CPU minutes budgeted (a 4 us profile ran 8,000 time points at 46 ms each) | ngspice cuts trtol to 1 for the whole circuit when XSPICE devices (the d_cosim controller and its bridges) are present, and reltol was 1e-4 | `xtrtol=7` and reltol 1e-3 in the macro's transients; a conversion still takes about 16 CPU minutes, so the converter bench is not in CI yet (open) |
 | The macro's transient stopped with a time step too small at the comparator strobe or the DAC discharge start, within the first 3 to 8 us | A 1 Ohm, 1 nF supply network in the bench (ngspice: trouble with node vdda) | The benches feed VDDA directly |
-| The convert bench stopped with a time step too small at 36.8 us, 18 ns after a CLK fall, in the CI run of commit 521a943 | Not found; every such stop fell 3 to 20 ns after a clock edge | Open. Reruns of the same deck with itl4=100, gmin=1e-10 or maxord=2 stopped at the same point, the trapezoidal rule at 38.0 us, reltol=1e-4 at 6.8 us (trouble with node vref), rshunt=1e12 with itl4=100 at 64.25 us, a CLK fall in cycle 62, and a rerun without the 1 nF capacitors on VREF and VCM at 76.75 us |
+| The convert bench stopped with a time step too small at 36.8 us, 18 ns after a CLK fall, in the CI run of commit 521a943 | Reruns of the same deck with itl4=100, gmin=1e-10 or maxord=2 stopped at the same point, the trapezoidal rule at 38.0 us, reltol=1e-4 at 6.8 us (trouble with node vref), rshunt=1e12 with itl4=100 at 64.25 us, and a rerun without the 1 nF capacitors on VREF and VCM at 76.75 us. The cause is in the next rows | See the next rows |
+| Every stop of the macro transient, however it was moved | The Newton iteration diverged to NaN. With `set ngdebug` the reltol=1e-4 copy reported node vref as NaN at the stop (6.772 us) in every retry down to a 1.25e-20 s step. A copy of the kit's PSP103 source with a probe, compiled for this test only, printed terminal voltages of the DAC flop's devices growing from 3 to 1e10 V over one time point. ngspice passes the OSDI models the last iterate, so after a failed time point every retry starts from the diverged one and never recovers; PSP103 has no voltage limiting of its own. The stops fell where a flop or latch switched inside a large step: 18 to 22 ns after a CLK fall, where rc delay lines snapped the DAC flop clock and the discharge enable after the step had grown to 0.5 to 10 ns | Found; see the next two rows |
+| Stand-alone, a kit DAC flop clocked through the 19 ns rc delay stopped the run at 19 to 406 us (six runs of 2 ms, toggling D), and at 75 to 1302 us when clocked straight from the clock buffer; an rc delay driving only two inverters ran 2 ms without a stop | As above: a flop's internal latches switching within one large step. tmax=1 ns still stopped at 23 us; a flop with a stable D ran 2 ms three times behind the rc delay, and stopped twice in three runs clocked directly | The macro's timing no longer uses rc delays in front of a flop or latch (next row), and the macro decks add a time-step grid (row after next) |
+| Flops and latches behind rc delays in the macro: the DAC flop clock (19 ns), the discharge enable (3 ns after it), the late-rising strobe clock (3 ns) and the cycle-0 strobe (3 ns after reset) | The plan's cycle-0 sequence was built from rc delays | The loop comparator now decides v[0] at the CLK fall of cycle 0, while the integrators are still held at zero, so y = b u as after the reset; the DAC flop clock follows the fall through six delay cells (2.8 ns at tt, 3.5 ns at slow), the discharge enable two cells later, and the late strobe clock two cells after the rise. The DAC charge clock is the buffered CLK; the DAC's own non-overlap keeps the phases apart. Only the reset rise keeps its rc delay (hold to reset at least 5 ns), and only gates follow it. New project row dac_clock_after_decision (resolved comparator to DAC flop clock in cycle 0, at least 1 ns): 1.54, 1.50 and 1.45 ns at tt, slow and fast in the timing bench |
+| With the new timing the stand-alone flop behind the rc delay ran 3 x 400 us with breakpoints every 0.5 ns for 30 ns after each clock edge, and stopped once in 2 ms (at 623 us); breakpoints every 1 ns stopped it at 250 us | ngspice takes the first step after a breakpoint at a tenth of the gap to the next one, and grows it from there | A source that drives nothing (vgrid in `benches/macro_fixture.sp`) puts breakpoints every 0.5 ns in the 6 ns after each clock rise and the 9 ns after each fall |
+| The first grid stopped the convert bench exactly at a clock rise (34.0 us), with no node named | Its points sat on the clock's corners | The grid runs a quarter of a ns behind the clock. The convert bench then ran whole at tt (error 3.95 mV, 187 uW, 35.7 CPU minutes for three conversions) and at slow; at fast it stopped 0.5 ns after a CLK fall at 25.75 us (open, listed) |
 | Bench-side kit buffers at the d_cosim inputs cost 48 PSP devices in every macro run | The wrapper modelled the control logic's pins with cells outside the IP | The bridges read the macro's outputs directly, with 5 fF pin loads |
