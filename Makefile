@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/giar.toml
 
-.PHONY: all cosim unit rtl-test test signoff sim sweep clean
+.PHONY: all cosim unit rtl-test test signoff sim sweep converter clean
 
 all: cosim
 
@@ -22,6 +22,11 @@ test: cosim unit rtl-test
 # one transistor run of the convert bench at tt
 sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
+
+# the converter bench at one corner (22 transistor conversions in three chains, about 1.5 hours)
+CORNER ?= tt
+converter: cosim
+	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
 
 # dense residue sweep of the loop model at every corner
 sweep:

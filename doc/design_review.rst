@@ -95,9 +95,12 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        overlaps the DAC discharge.
      - moderate
      - giar_ctrl supplies only the level C0; the macro forms hold, RST and strobes from CLK, hold
-       first, and the discharge starts only after RST is off.
-     - timing bench at every corner: hold to RST (row hold_to_reset, 5 ns), RST off to the
-       cycle-0 strobe, and polarity to discharge (row discharge_after_polarity).
+       first. v[0] is decided at the CLK fall of cycle 0, while x1 and x2 are still held at zero,
+       and the DAC flop takes it after the comparator has resolved, so the discharge starts after
+       RST is off.
+     - timing bench at every corner: hold to RST (row hold_to_reset, 5 ns), comparator resolved
+       to DAC flop clock (row dac_clock_after_decision, 1 ns), and polarity to discharge (row
+       discharge_after_polarity).
    * - 12
      - Both active-RC stages invert; wiring the comparator sum literally flips a1 and makes the
        loop unstable.

@@ -64,9 +64,10 @@ measured or not met are listed with their reasons in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients; the run stops before its first result for now (see `signoff/pending`) |
+| `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients |
 | `make test` | What CI runs: builds the d_cosim module, runs the Python and RTL tests, then `signoff run signoff/giar.toml`, and prints `signoff/pending` |
 | `make sweep` | Dense residue sweep of the loop model at every corner (recorded below) |
+| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 22 back-to-back transistor conversions in three chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time (recorded below) |
 
 `signoff` is a tool the project needs: it is the sign-off command installed on the design
 machines (`signoff help`), and the project does not carry or change it. The last line of a run is
