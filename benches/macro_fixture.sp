@@ -21,16 +21,19 @@ vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_src rst_n 1k
 
 * Time-step grid. The points of this source, which drives nothing of the macro, are breakpoints,
-* and ngspice takes the first step after a breakpoint at a tenth of the gap to the next one. The
-* cells that switch within 6 ns of a clock rise and 9 ns of a fall are thus taken in steps of 50
-* to 200 ps. In larger steps the kit's OSDI transistor models, which have no voltage limiting,
-* let the Newton iteration through a switching flop or latch diverge to NaN about once in a few
-* hundred clock edges, and the run stops with a time step too small. The grid runs a quarter of
-* a ns behind the clock, because a grid point on a clock corner stopped a run at that corner.
-vgrid grid 0 pwl(0 0 0.5n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0
-+ 250n 0 250.5n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 254.5n 0 255n 0
-+ 255.5n 0 256n 0 256.5n 0 257n 0 257.5n 0 258n 0 258.5n 0 259n 0 500n 0)
-+ r=0 td=500.25n
+* and ngspice takes the first step after a breakpoint at a tenth of the gap to the next one. With
+* points every 0.1 ns in the first ns after each clock edge and every 0.5 ns up to 6 ns after a
+* rise and 9 ns after a fall, the cells that switch there are taken in steps of 10 to 200 ps. In
+* larger steps the kit's OSDI transistor models, which have no voltage limiting, let the Newton
+* iteration through a switching flop or latch diverge to NaN about once in a few hundred clock
+* edges, and the run stops with a time step too small. The grid runs 50 ps behind the clock,
+* because a grid point on a clock corner stopped a run at that corner.
+vgrid grid 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0 1.5n 0
++ 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 250n 0 250.1n 0 250.2n 0 250.3n 0
++ 250.4n 0 250.5n 0 250.6n 0 250.7n 0 250.8n 0 250.9n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0
++ 253.5n 0 254n 0 254.5n 0 255n 0 255.5n 0 256n 0 256.5n 0 257n 0 257.5n 0 258n 0 258.5n 0
++ 259n 0 500n 0)
++ r=0 td=500.05n
 rgrid grid 0 1k
 
 xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
