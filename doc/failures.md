@@ -57,7 +57,7 @@ block.
 | Every stop of the macro transient, however it was moved | The Newton iteration diverged to NaN. With `set ngdebug` the reltol=1e-4 copy reported node vref as NaN at the stop (6.772 us) in every retry down to a 1.25e-20 s step. A copy of the kit's PSP103 source with a probe, compiled for this test only, printed terminal voltages of the DAC flop's devices growing from 3 to 1e10 V over one time point. ngspice passes the OSDI models the last iterate, so after a failed time point every retry starts from the diverged one and never recovers; PSP103 has no voltage limiting of its own. The stops fell where a flop or latch switched inside a large step: 18 to 22 ns after a CLK fall, where rc delay lines snapped the DAC flop clock and the discharge enable after the step had grown to 0.5 to 10 ns | Found; see the next two rows |
 | Stand-alone, a kit DAC flop clocked through the 19 ns rc delay stopped the run at 19 to 406 us (six runs of 2 ms, toggling D), and at 75 to 1302 us when clocked straight from the clock buffer; an rc delay driving only two inverters ran 2 ms without a stop | As above: a flop's internal latches switching within one large step. tmax=1 ns still stopped at 23 us; a flop with a stable D ran 2 ms three times behind the rc delay, and stopped twice in three runs clocked directly | The macro's timing no longer uses rc delays in front of a flop or latch (next row), and the macro decks add a time-step grid (row after next) |
 | Flops and latches behind rc delays in the macro: the DAC flop clock (19 ns), the discharge enable (3 ns after it), the late-rising strobe clock (3 ns) and the cycle-0 strobe (3 ns after reset) | The plan's cycle-0 sequence was built from rc delays | The loop comparator now decides v[0] at the CLK fall of cycle 0, while the integrators are still held at zero, so y = b u as after the reset; the DAC flop clock follows the fall through six delay cells (2.8 ns at tt, 3.5 ns at slow), the discharge enable two cells later, and the late strobe clock two cells after the rise. The DAC charge clock is the buffered CLK; the DAC's own non-overlap keeps the phases apart. Only the reset rise keeps its rc delay (hold to reset at least 5 ns), and only gates follow it. New project row dac_clock_after_decision (resolved comparator to DAC flop clock in cycle 0, at least 1 ns): 1.54, 1.50 and 1.45 ns at tt, slow and fast in the timing bench |
-| With the new timing the stand-alone flop behind the rc delay ran 3 x 400 us with breakpoints every 0.5 ns for 30 ns after each clock edge, and stopped once in 2 ms (at 623 us); breakpoints every 1 ns stopped it at 250 us, and every 0.25 ns it ran 2 ms without a stop | ngspice takes the first step after a breakpoint at a tenth of the gap to the next one, and grows it from there | A source that drives nothing (vgrid in `benches/macro_fixture.sp`) puts breakpoints every 0.5 ns in the 6 ns after each clock rise and the 9 ns after each fall |
+| The stand-alone flop behind the rc delay ran 3 x 400 us with breakpoints every 0.5 ns for 30 ns after each clock edge, and stopped once in 2 ms (at 623 us); breakpoints every 1 ns stopped it at 250 us, and every 0.25 ns it ran 2 ms without a stop | ngspice takes the first step after a breakpoint at a tenth of the gap to the next one, and grows it from there | A source that drives nothing (vgrid in `benches/macro_fixture.sp`) puts breakpoints every 0.5 ns in the 6 ns after each clock rise and the 9 ns after each fall |
 | The first grid stopped the convert bench exactly at a clock rise (34.0 us), with no node named | Its points sat on the clock's corners | The grid runs behind the clock. The convert bench then ran whole at tt (error 3.95 mV, 187 uW, 35.7 CPU minutes for three conversions) and at slow |
 | With that grid the convert bench stopped at fast, 0.5 ns after a CLK fall at 25.75 us (NaN at node vref) | The probed PSP103 copy showed the first iterate of a 0.1 ns step throw the discharge-enable gate, the DAC flop and the loop comparator's set-reset latch to 5 to 1e4 V while the clock buffer switched | Grid points every 0.1 ns in the first ns after each clock edge. The convert bench then ran whole at tt, slow and fast, one run each (45 to 47 CPU minutes for three conversions, three runs side by side with three other ngspice runs); the tt run read an error of 3.73 mV and 187 uW |
 | Bench-side kit buffers at the d_cosim inputs cost 48 PSP devices in every macro run | The wrapper modelled the control logic's pins with cells outside the IP | The bridges read the macro's outputs directly, with 5 fF pin loads |
