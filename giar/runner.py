@@ -24,7 +24,7 @@ SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(c
 def spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -45,7 +45,7 @@ def deck(inputs, header, netlist):
     return f"""giar converter chain
 .include {header}
 .include {netlist}
-.include {ROOT / "rtl/giar_ctrl_cosim.spice"}
+.include giar_ctrl_cosim.spice
 .include {ROOT / "benches/macro_fixture.sp"}
 
 {input_source("inp", inputs, +1)}
@@ -71,13 +71,22 @@ def simulate(index, inputs, folder):
     spiceinit(folder)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    text = deck(inputs, header, netlist).replace("$ROOT", str(ROOT))
-    (folder / "chain.sp").write_text(text)
+    # ngspice does not expand $ROOT in an included file, so the controller goes in as a copy
+    controller = (ROOT / "rtl/giar_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "giar_ctrl_cosim.spice").write_text(controller)
+    (folder / "chain.sp").write_text(deck(inputs, header, netlist))
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"chain {index}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
+    # ngspice exits 0 after a stopped transient, and d_cosim runs on without ports when it
+    # cannot load the controller
+    log_text = (folder / "ngspice.log").read_text()
+    for sign, what in (("Timestep too small", "the transient stopped"),
+                       ("co-simulator", "d_cosim did not load giar_ctrl")):
+        if sign in log_text:
+            raise RuntimeError(f"chain {index}: {what}, see {folder}/ngspice.log")
     return conversions(waves.read_wrdata(folder / "waves.txt"), inputs)
 
 

@@ -93,18 +93,28 @@ corner, run on the loop model of commit 2770816, unchanged since) gives:
 The design residue ratio is therefore 0.619, inside the 0.72 that sizing allows. Peaks are
 differential, so the per-side swing stays near ±0.22 V.
 
+## Simulating the macro
+
+The macro's decks (convert, timing and the converter chains) share `benches/macro_fixture.sp`:
+supplies ramped from zero with `uic`, references and inputs through their source impedance, a
+2 MHz clock with 1 ns edges, gear integration with reltol 1e-3 and `xtrtol=7`, and a time-step
+grid. The grid is a source that drives nothing; its breakpoints make ngspice take the cells that
+switch within a few ns of each clock edge in steps of 10 to 200 ps. Without it, ngspice took
+those transitions in steps of up to 10 ns, the Newton iteration of the kit's OSDI transistor
+models (which have no voltage limiting) diverged to NaN at a switching flop or latch every few
+tens of microseconds, and the run stopped with a time step too small. For the same reason every
+flop and latch edge inside the macro follows a CLK edge within a few ns. `doc/failures.md`
+records the runs behind this.
+
 ## Simulation time
 
-One transistor conversion of the whole macro, with giar_ctrl in d_cosim, takes about 16 CPU
-minutes on one core here (ngspice's rusage over the first 8 us of the convert deck at tt: 3,269
-time points in 252 s, 8.4 Newton iterations a point at about 9 ms each). That is eight times the
-two minutes budgeted for it. ngspice cuts trtol to 1 for the whole circuit when XSPICE devices
-are present, which nearly tripled the time points; the benches set `xtrtol=7`. The converter bench (66 conversions over three
-corners) therefore stays out of CI until the macro simulates faster, and its rows are pending.
-
-Wall time of each bench in the CI run of commit 521a943 (`.ci/run` on a clean clone, 8 cores,
-benches side by side): offset (30 samples) and flash (30 samples) about 6 minutes, loops 6, start
-and timing 8, trips 15. The convert bench stopped at 36.8 us after about 20 minutes (see `signoff/pending`).
+One transistor conversion of the whole macro, with giar_ctrl in d_cosim, takes about 15 CPU
+minutes on one core here: the convert deck at tt (three conversions, 98 us, 81,840 time points,
+418 a cycle) took 45.4 CPU minutes with the fixture of commit d58dffe (`signoff sim
+signoff/giar.toml convert --corner tt`, beside five other ngspice runs on 8 cores). That is more
+than seven times the two minutes budgeted for it. The converter bench (66 conversions over three
+corners) therefore stays out of CI, and its rows are pending; `make converter` runs it at one
+corner.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
