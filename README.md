@@ -23,7 +23,7 @@ only calibration.
 
 ## Results
 
-The table is signoff's spec table from the CI run of commit 521a943 (`.ci/run` on a clean clone,
+The table is signoff's spec table from the CI run of commit e8783a3 (`.ci/run` on a clean clone,
 8 cores); every figure comes from the schematic with estimated wire loads. Rows that are not
 measured or not met are listed with their reasons in `signoff/pending`.
 
@@ -31,8 +31,8 @@ measured or not met are listed with their reasons in `signoff/pending`.
 |---|---|---|---|---|---|---|---|
 | Model SNDR at -6 dBFS, after the coefficient fit | at least 68 |  | dB |  |  |  | not measured |
 | Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 |  | mV |  |  |  | not measured |
-| Transistors: total power while converting | at most 250 |  | uW |  |  |  | not measured |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 3.7285 | mV | tt | 3.7285 | 3.7285 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 187.15 | uW | tt | 187.15 | 187.15 | met on the schematic |
 | Transistors: five-point DC error after the endpoint line, after the fit | at most 1 |  | mV |  |  |  | not measured |
 | Transistors: largest residue over the flash half range, calibration and check inputs | at most 0.8 |  |  |  |  |  | not measured |
 | Model against transistors on the five DC codes, same coefficients | at most 2 |  | mV |  |  |  | not measured |
@@ -53,12 +53,13 @@ measured or not met are listed with their reasons in `signoff/pending`.
 | Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.744 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.039 | mV | fast | 5.7578 | 12.039 | met on the schematic |
 | Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.916 | mV | fast | 3.6013 | 27.916 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 6.933 | ns | fast | 6.933 | 11.407 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 2.655 | ns | fast | 2.655 | 4.386 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.55 | ns | slow | 242.55 | 246.72 | met on the schematic |
-| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
-| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
-| THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 |  | ns |  |  |  | not measured |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 6.972 | ns | fast | 6.972 | 11.149 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.717 | ns | fast | 0.717 | 1.152 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 1.47 | ns | fast | 1.47 | 1.563 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.39 | ns | slow | 242.39 | 246.68 | met on the schematic |
+| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 247.36 | ns | tt | 247.36 | 247.36 | met on the schematic |
+| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 252.59 | ns | tt | 252.59 | 252.59 | met on the schematic |
+| THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 499.5 | ns | tt | 499.5 | 499.5 | met on the schematic |
 
 ## Commands
 
@@ -115,6 +116,11 @@ signoff/giar.toml convert --corner tt`, beside five other ngspice runs on 8 core
 than seven times the two minutes budgeted for it. The converter bench (66 conversions over three
 corners) therefore stays out of CI, and its rows are pending; `make converter` runs it at one
 corner.
+
+In the CI run of commit e8783a3 (`.ci/run` on a clean clone, 8 cores, 44.9 minutes in all) the
+benches ran side by side and ended, counted from the start of `signoff run`, after: offset (30
+samples) 4.8 minutes, flash (30 samples) 5.3, loops 5.5, start 6.5, timing 7.4, trips 11.3 and
+convert 44.2. Three ngspice runs of the converter bench shared the machine for most of that run.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
