@@ -40,7 +40,7 @@ block.
 | Failure | Cause | Fix |
 |---|---|---|
 | RST formed as delayed q0 AND CLK would pulse for about 8 ns at the rise of cycle 1 | q0d is still high when CLK rises | rst = q0 AND q0d AND clkg, with clkg rising about 3 ns after CLK |
-| The rc-delayed clkg that kept RST clear of q0's clock to q at the rise of cycle 1 snapped a latch-free path only, but the same clkg clocked the loop comparator (see Simulation time) | The late clock came from an rc delay | rst = q0d AND c0 AND clkb: c0 has been low for half a cycle at the rise of cycle 1, so q0's clock to q no longer matters; clkg now rises two delay cells after clkb and only starts the cycle 1 to 63 strobe |
+| The late-rising clock clkg, which kept RST from pulsing at the rise of cycle 1, also started the loop comparator's strobe 3 ns after the clock edge | It came from an rc delay, and a latch switching that long after a clock edge stopped the transient (see Simulation time) | rst = q0d AND c0 AND clkb: c0 has been low for half a cycle at the rise of cycle 1, so q0's clock to q no longer matters. clkg now rises two delay cells after clkb and only starts the strobe of cycles 1 to 63 |
 | CLK AND NOT C0 could glitch at the fall of cycle 0 | C0 can move before the macro's clock buffer | C0 delayed by two delay cells and gated with clkg, which falls with the buffered clock |
 | d_cosim ran silently with no ports when its compiled module was not found | An unexpanded `$ROOT` in an included file; ngspice only warns | `$ROOT` is expanded in every deck that includes the controller |
 | Icarus 13 `$isunknown` returned 1 on an all-known 104-bit concatenation | Simulator fault | The reduction `^{...} === 1'bx` |
