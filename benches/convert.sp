@@ -15,6 +15,7 @@ rinn inn_src inn 1k
 + i(vdda) i(vref) i(vvcm)
 + v(xdut.hold) v(xdut.rst) v(xdut.pol) v(xdut.den) v(xdut.dclk) v(xdut.fstrobe)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.strobe) v(xdut.decision) v(xdut.xcmp.yp) v(xdut.xcmp.yn)
 * the run starts from zero (uic) because the latches' operating point does not converge
 .tran 10n 98u 0 10n uic
 
@@ -25,6 +26,7 @@ run
 wrdata waves.txt v(clk) v(bit) v(bit_q) v(valid) v(chan) v(code2) v(code1) v(code0) v(vcm)
 + v(inp) v(inn) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(vdda) v(vref)
 + i(vdda) i(vref) i(vvcm) v(xdut.hold) v(xdut.rst) v(xdut.pol) v(xdut.den) v(xdut.dclk)
-+ v(xdut.fstrobe) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.fstrobe) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.strobe) v(xdut.decision)
++ v(xdut.xcmp.yp) v(xdut.xcmp.yn)
 .endc
 .end

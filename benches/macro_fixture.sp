@@ -20,21 +20,34 @@ ren en_src en 1k
 vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_src rst_n 1k
 
-* Time-step grid. The points of this source, which drives nothing of the macro, are breakpoints,
+* Time-step grid. The points of these sources, which drive nothing of the macro, are breakpoints,
 * and ngspice takes the first step after a breakpoint at a tenth of the gap to the next one. With
-* points every 0.1 ns in the first ns after each clock edge and every 0.5 ns up to 6 ns after a
-* rise and 9 ns after a fall, the cells that switch there are taken in steps of 10 to 200 ps. In
+* points every 0.1 ns in the first ns after each clock edge and every 0.5 ns up to 3 ns after a
+* rise and 4 ns after a fall, the cells that switch there are taken in steps of 10 to 200 ps. In
 * larger steps the kit's OSDI transistor models, which have no voltage limiting, let the Newton
 * iteration through a switching flop or latch diverge to NaN about once in a few hundred clock
 * edges, and the run stops with a time step too small. The grid runs 50 ps behind the clock,
-* because a grid point on a clock corner stopped a run at that corner.
-vgrid grid 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0 1.5n 0
-+ 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 250n 0 250.1n 0 250.2n 0 250.3n 0
-+ 250.4n 0 250.5n 0 250.6n 0 250.7n 0 250.8n 0 250.9n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0
-+ 253.5n 0 254n 0 254.5n 0 255n 0 255.5n 0 256n 0 256.5n 0 257n 0 257.5n 0 258n 0 258.5n 0
-+ 259n 0 500n 0)
+* because a grid point on a clock corner stopped a run at that corner. A second grid, once per
+* 32 us conversion, covers 50 to 120 ns after the cycle-0 rise, where the cycle-0 decision is
+* strobed at every corner.
+vgrid grid 0 pwl(0n 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1n 0 1.5n 0 2n
++ 0 2.5n 0 3n 0 250n 0 250.1n 0 250.2n 0 250.3n 0 250.4n 0 250.5n 0 250.6n 0 250.7n 0 250.8n 0 250.9n
++ 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 500n 0)
 + r=0 td=500.05n
 rgrid grid 0 1k
+vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 54n 0 54.5n 0 55n 0
++ 55.5n 0 56n 0 56.5n 0 57n 0 57.5n 0 58n 0 58.5n 0 59n 0 59.5n 0 60n 0 60.5n 0 61n 0 61.5n 0 62n 0
++ 62.5n 0 63n 0 63.5n 0 64n 0 64.5n 0 65n 0 65.5n 0 66n 0 66.5n 0 67n 0 67.5n 0 68n 0 68.5n 0 69n 0
++ 69.5n 0 70n 0 70.5n 0 71n 0 71.5n 0 72n 0 72.5n 0 73n 0 73.5n 0 74n 0 74.5n 0 75n 0 75.5n 0 76n 0
++ 76.5n 0 77n 0 77.5n 0 78n 0 78.5n 0 79n 0 79.5n 0 80n 0 80.5n 0 81n 0 81.5n 0 82n 0 82.5n 0 83n 0
++ 83.5n 0 84n 0 84.5n 0 85n 0 85.5n 0 86n 0 86.5n 0 87n 0 87.5n 0 88n 0 88.5n 0 89n 0 89.5n 0 90n 0
++ 90.5n 0 91n 0 91.5n 0 92n 0 92.5n 0 93n 0 93.5n 0 94n 0 94.5n 0 95n 0 95.5n 0 96n 0 96.5n 0 97n 0
++ 97.5n 0 98n 0 98.5n 0 99n 0 99.5n 0 100n 0 100.5n 0 101n 0 101.5n 0 102n 0 102.5n 0 103n 0 103.5n 0
++ 104n 0 104.5n 0 105n 0 105.5n 0 106n 0 106.5n 0 107n 0 107.5n 0 108n 0 108.5n 0 109n 0 109.5n 0 110n
++ 0 110.5n 0 111n 0 111.5n 0 112n 0 112.5n 0 113n 0 113.5n 0 114n 0 114.5n 0 115n 0 115.5n 0 116n 0
++ 116.5n 0 117n 0 117.5n 0 118n 0 118.5n 0 119n 0 119.5n 0 120n 0 32u 0)
++ r=0 td=1.00005u
+rgrid0 grid0 0 1k
 
 xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
 xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim

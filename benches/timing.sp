@@ -35,16 +35,16 @@ meas tran hold_rise when v(xdut.hold)=$&half rise=1 td=$&t0m
 meas tran rst_rise when v(xdut.rst)=$&half rise=1 td=$&t0m
 let hold_to_rst_ns = (rst_rise - hold_rise) * 1e9
 
-* cycle-0 strobe at the fall, and the precharge gap before the cycle-1 strobe
+* cycle-0 strobe late in the high half, and the precharge gap before the cycle-1 strobe
 let fall0 = t0 + 240e-9
-meas tran strobe0_rise when v(xdut.strobe)=$&half rise=1 td=$&fall0
-meas tran strobe0_fall when v(xdut.strobe)=$&half fall=1 td=$&fall0
-meas tran strobe1_rise when v(xdut.strobe)=$&half rise=2 td=$&fall0
+meas tran strobe0_rise when v(xdut.strobe)=$&half rise=1 td=$&t0m
+meas tran strobe0_fall when v(xdut.strobe)=$&half fall=1 td=$&t0m
+meas tran strobe1_rise when v(xdut.strobe)=$&half rise=2 td=$&t0m
 let strobe_gap_ns = (strobe1_rise - strobe0_fall) * 1e9
 
 * the DAC flop takes v[0] after the comparator has resolved it
 let split = abs(v(xdut.xcmp.oa) - v(xdut.xcmp.ob))
-meas tran resolved when split=$&half rise=1 td=$&fall0
+meas tran resolved when split=$&half rise=1 td=$&t0m
 meas tran dclk_rise when v(xdut.dclk)=$&half rise=1 td=$&fall0
 let cmp_to_dac_clock_ns = (dclk_rise - resolved) * 1e9
 
