@@ -92,6 +92,9 @@ def main():
             print(f"THERM of input {c['input']:+.4f} V gives code {c['code']}, x2 {c['x2_hold']:+.4f} V "
                   f"lies in bin {expected}", file=sys.stderr)
     print(f"therm_mismatches = {mismatches}")
+
+    # loop decisions against the summer input, settling conversions included
+    print(f"wrong_decisions = {sum(c['wrong'] for chain in results for c in chain)}")
     return 0
 
 

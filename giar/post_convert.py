@@ -25,30 +25,6 @@ def edge_gaps(time, first, second, half, first_rising=True, second_rising=True, 
     return np.array(gaps)
 
 
-def wrong_decisions(time, strobe, summer, decision, half, margin=20e-3, after=-np.inf):
-    """Strobes whose decision contradicts the summer's differential input by more than margin.
-
-    The summer input is read where the strobe rises and the decision just before the strobe
-    falls; a high decision means a positive input. Returns the count and the largest such input.
-    """
-    rises = waves.crossings(time, strobe, half, True)
-    falls = waves.crossings(time, strobe, half, False)
-    rises = rises[rises > after]
-    count, worst = 0, 0.0
-    for rise in rises:
-        later = falls[falls > rise]
-        if not later.size:
-            break
-        y = waves.at(time, summer, rise)
-        high = waves.at(time, decision, later[0] - 1e-9) > half
-        if abs(y) > margin and (y > 0) != high:
-            count += 1
-            worst = max(worst, abs(y))
-    if not rises.size:
-        raise ValueError("no loop strobe in the record")
-    return count, worst
-
-
 def settle_times(time, signals, half, edges):
     """Least time that every signal has held its level before each edge, and after it."""
     setup = hold = np.inf
@@ -104,8 +80,8 @@ def main():
 
     # loop decisions against the summer input, every strobe from the first conversion on
     summer = data["v(xdut.xcmp.yp)"] - data["v(xdut.xcmp.yn)"]
-    count, worst = wrong_decisions(time, data["v(xdut.strobe)"], summer, data["v(xdut.decision)"],
-                                   half, after=holds[0])
+    count, worst = waves.wrong_decisions(time, data["v(xdut.strobe)"], summer,
+                                         data["v(xdut.decision)"], half, after=holds[0])
     print(f"largest_wrong_summer_mv = {1e3 * worst:.3f}")
     print(f"wrong_decisions = {count}")
 

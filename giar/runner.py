@@ -18,7 +18,8 @@ THERM_MARGIN = 0.02
 SAMPLE_DELAY = 100e-9
 
 SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
-         "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+         "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
+         "v(xdut.strobe)", "v(xdut.decision)", "v(xdut.xcmp.yp)", "v(xdut.xcmp.yn)"]
 
 
 def spiceinit(folder):
@@ -100,6 +101,7 @@ def conversions(data, inputs):
     chans = waves.crossings(time, data["v(chan)"], half, rising=True)
     if len(holds) < len(inputs) + 1:
         raise RuntimeError(f"{len(holds)} cycle-0 starts for {len(inputs)} conversions")
+    summer = data["v(xdut.xcmp.yp)"] - data["v(xdut.xcmp.yn)"]
     results = []
     for k, u in enumerate(inputs):
         start = holds[k]
@@ -119,8 +121,10 @@ def conversions(data, inputs):
         vcm = data["v(vcm)"][span]
         peaks = {node: float(np.max(np.abs(data[f"v(xdut.{node})"][span] - vcm)))
                  for node in ("x1p", "x1n", "x2p", "x2n")}
+        wrong, _ = waves.wrong_decisions(time, data["v(xdut.strobe)"], summer,
+                                         data["v(xdut.decision)"], half, after=start, before=end)
         results.append({"input": u, "bits": np.where(bits, 1.0, -1.0), "code": code,
-                        "valid": valid, "x2_hold": float(x2), "peaks": peaks})
+                        "valid": valid, "x2_hold": float(x2), "peaks": peaks, "wrong": wrong})
     return results
 
 

@@ -49,3 +49,28 @@ def stable_window(time, signal, level, when):
     before = edges[index]
     after = edges[np.searchsorted(both, when, side="right") + 1]
     return when - before, after - when
+
+
+def wrong_decisions(time, strobe, summer, decision, half, margin=20e-3, after=-np.inf,
+                    before=np.inf):
+    """Strobes whose decision contradicts the summer's differential input by more than margin.
+
+    The summer input is read where the strobe rises and the decision just before the strobe
+    falls; a high decision means a positive input. Returns the count and the largest such input.
+    """
+    rises = crossings(time, strobe, half, True)
+    falls = crossings(time, strobe, half, False)
+    rises = rises[(rises > after) & (rises < before)]
+    count, worst = 0, 0.0
+    for rise in rises:
+        later = falls[falls > rise]
+        if not later.size:
+            break
+        y = at(time, summer, rise)
+        high = at(time, decision, later[0] - 1e-9) > half
+        if abs(y) > margin and (y > 0) != high:
+            count += 1
+            worst = max(worst, abs(y))
+    if not rises.size:
+        raise ValueError("no loop strobe in the record")
+    return count, worst

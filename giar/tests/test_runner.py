@@ -22,7 +22,7 @@ def held(time, changes, values):
     return signal
 
 
-def chain(decisions, codes, residues, valid_from=1):
+def chain(decisions, codes, residues, valid_from=1, wrong_at=()):
     """Waveforms of a chain as giar_ctrl and the macro would give them, with known contents."""
     count = len(decisions)
     period = design.T
@@ -59,6 +59,16 @@ def chain(decisions, codes, residues, valid_from=1):
         x2[inside] = residues[k] * (time[inside] - start) / (runner.CONVERSION - 8e-9)
     data["v(xdut.x2p)"] = design.VCM + x2 / 2
     data["v(xdut.x2n)"] = design.VCM - x2 / 2
+    # a loop strobe at every rise; the summer agrees with the decision except at the strobes listed
+    strobes = rises[rises > cycle0[0] - 1e-9]
+    data["v(xdut.strobe)"] = square(time, strobes, period / 2)
+    levels = np.where(np.arange(strobes.size) % 3 == 0, VDD, 0.0)
+    data["v(xdut.decision)"] = held(time, [0.0] + list(strobes + 0.5e-9), [0.0] + list(levels))
+    summer = np.where(levels > 0, 0.05, -0.05)
+    for index in wrong_at:
+        summer[index] = -summer[index]
+    data["v(xdut.xcmp.yp)"] = held(time, [0.0] + list(strobes - 5e-9), [0.5] + list(0.5 + summer / 2))
+    data["v(xdut.xcmp.yn)"] = held(time, [0.0] + list(strobes - 5e-9), [0.5] + list(0.5 - summer / 2))
     data["v(xdut.x1p)"] = design.VCM + 0.1 * np.sin(time / 1e-6)
     data["v(xdut.x1n)"] = design.VCM - 0.05 * np.sin(time / 1e-6)
     return data
@@ -68,8 +78,10 @@ def test_conversions_known_contents():
     rng = np.random.default_rng(3)
     decisions = [np.where(rng.random(design.N) > 0.5, 1.0, -1.0) for _ in range(2)]
     decisions[1][0], decisions[1][-1] = 1.0, -1.0
-    data = chain(decisions, codes=[5, 2], residues=[0.123, -0.2])
+    # the second strobe of the second conversion goes against its summer input
+    data = chain(decisions, codes=[5, 2], residues=[0.123, -0.2], wrong_at=[design.N + 1])
     results = runner.conversions(data, [0.1, -0.3])
+    assert [r["wrong"] for r in results] == [0, 1]
     for k in range(2):
         assert np.array_equal(results[k]["bits"], decisions[k])
     assert [r["code"] for r in results] == [5, 2]
