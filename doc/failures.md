@@ -47,6 +47,8 @@ block.
 | The first RTL testbench missed valid strobed with en low in cycle 0 | Missing scenario | A scenario that drops en in cycle 0 |
 | Resetting the counter to cycle 0 cost 64 idle cycles in every transistor run | The first cycle 0 came 64 rises after reset | Reset lands in cycle 62, so the first conversion starts at the second rise |
 | The macro's operating point failed once the flash comparators clamp their tails | Latches and clamped tails with no defined state | Transistor runs of the macro start from zero with a supply ramp (uic) |
+| Deciding v[0] at the CLK fall of cycle 0 kept the DAC flop clock 2.8 to 3.5 ns behind every CLK fall, through six delay cells, and the strobe clock two cells behind every rise | v[0] was taken at the same fall that clocks the DAC flop | v[0] is strobed late in the high half of cycle 0, while both integrators are in reset: the reset rise is delayed once more by 208 kOhm and 433 fF and squared by two inverters, about 85 ns after the cycle-0 rise at tt and slow and 62 ns at fast. The DAC flop is clocked on the CLK fall itself and the strobe of cycles 1 to 63 follows clkb. Timing bench: resolved comparator to DAC flop clock 155.9, 155.3 and 188.0 ns, hold to reset 9.14, 11.96 and 7.05 ns, polarity to discharge 0.86, 1.14 and 0.71 ns at tt, slow and fast |
+| With that timing the timing bench stopped at slow 19.5 ns after the first clock rise, before the first conversion | The strobe of the first cycle after enable came while the integrators were still in their start-up hold with outputs near 0.77 V; the comparator's PMOS pairs were nearly off at ss and -40 C and had not resolved 18 ns later, by which time the steps had grown past the grid | The loop strobe is armed by the first cycle 0 after enable (a NAND latch set by q0 and cleared while EN is low); the slow run then finished |
 
 ## Simulation time
 
