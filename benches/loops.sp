@@ -60,15 +60,20 @@ xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
 xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 xdac vdda lo vref clk den vdda vgp vgn giar_dac
 
-* next stages: r2 into integrator 2 (its virtual ground taken as vcm), summer branch, wire as in giar_int1
+* next stages: r2 into integrator 2 (its virtual ground taken as vcm), the summer with its other
+* two branches at vcm, and the wire, each a copy of the block's own device
 xr2p x1p vcm lo rppd w=1u l=1206.9u
 xr2n x1n vcm lo rppd w=1u l=1206.9u
-xrsum1 x1p sp lo rppd w=1u l=773.6u
-xrsum2 x1n sn lo rppd w=1u l=773.6u
-xrsum3 sp vcm lo rppd w=1u l=663.0u
-xrsum4 sn vcm lo rppd w=1u l=663.0u
-xwp x1p lo cap_cmim w=5.7u l=5.7u
-xwn x1n lo cap_cmim w=5.7u l=5.7u
+xsumnx1 x1p sn lo rppd w=0.5u l=393.6u
+xsumpx1 x1n sp lo rppd w=0.5u l=393.6u
+xsumpu vcm sp lo rppd w=0.5u l=787.4u
+xsumnu vcm sn lo rppd w=0.5u l=787.4u
+xsumpx2 vcm sp lo rppd w=0.5u l=590.5u
+xsumnx2 vcm sn lo rppd w=0.5u l=590.5u
+xsumcp sp lo cap_cmim w=5.8u l=5.8u
+xsumcn sn lo cap_cmim w=5.8u l=5.8u
+xwx1p x1p lo cap_cmim w=5.7u l=5.7u
+xwx1n x1n lo cap_cmim w=5.7u l=5.7u
 .ends
 
 .subckt open2 vdda en vcm rst lo dmp dmn cmi rep
@@ -101,15 +106,21 @@ xhpp vgp vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
 xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 
-* next stages: summer branch and residue sampler, wire as in giar_int2
-xrsum1 x2p sp lo rppd w=1u l=1160.5u
-xrsum2 x2n sn lo rppd w=1u l=1160.5u
-xrsum3 sp vcm lo rppd w=1u l=515.9u
-xrsum4 sn vcm lo rppd w=1u l=515.9u
-xchp x2p lo cap_cmim w=18.2u l=18.2u
-xchn x2n lo cap_cmim w=18.2u l=18.2u
-xwp x2p lo cap_cmim w=5.7u l=5.7u
-xwn x2n lo cap_cmim w=5.7u l=5.7u
+* next stages: the summer with its other two branches at vcm, the residue sampler's hold capacitors
+* (their far plates at the mid-tap while tracking) and the wire, each a copy of the block's own device
+xsumpx2 x2p sp lo rppd w=0.5u l=590.5u
+xsumnx2 x2n sn lo rppd w=0.5u l=590.5u
+xsumpu vcm sp lo rppd w=0.5u l=787.4u
+xsumnu vcm sn lo rppd w=0.5u l=787.4u
+xsumpx1 vcm sp lo rppd w=0.5u l=393.6u
+xsumnx1 vcm sn lo rppd w=0.5u l=393.6u
+xsumcp sp lo cap_cmim w=5.8u l=5.8u
+xsumcn sn lo cap_cmim w=5.8u l=5.8u
+xholdp x2n vmid cap_cmim w=28.6u l=28.6u
+xholdn x2p vmid cap_cmim w=28.6u l=28.6u
+vmid vmid lo 0.25
+xwx2p x2p lo cap_cmim w=5.7u l=5.7u
+xwx2n x2n lo cap_cmim w=5.7u l=5.7u
 .ends
 
 * integrator 1 discharging the dac, charging it, and in reset; integrator 2 integrating and in reset

@@ -1,0 +1,74 @@
+"""The loops bench breaks each loop inside a copy of its integrator; the copies must stay the blocks'."""
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def devices(path, subckt):
+    """Instance name -> (model, parameters) of one subcircuit, continuation lines joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            found[words[0].lower()] = (plain[-1], parameters)
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {subckt}")
+    return found
+
+
+LOOPS = ROOT / "benches/loops.sp"
+BLOCK = {name: ROOT / f"circuits/{name}.sp" for name in
+         ("giar_int1", "giar_int2", "giar_cmp", "giar_sampler")}
+
+COPIES = [
+    ("open1", "giar_int1", ["xrip", "xrin", "xc1p", "xc1n", "xson", "xsop", "xsgn", "xsgp",
+                            "xhpn", "xhpp", "xhnn", "xhnp", "xwx1p", "xwx1n"]),
+    ("open1", "giar_int2", ["xr2p", "xr2n"]),
+    ("open1", "giar_cmp", ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2",
+                           "xsumcp", "xsumcn"]),
+    ("open2", "giar_int2", ["xr2p", "xr2n", "xc2p", "xc2n", "xson", "xsop", "xsgn", "xsgp",
+                            "xhpn", "xhpp", "xhnn", "xhnp", "xwx2p", "xwx2n"]),
+    ("open2", "giar_cmp", ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2",
+                           "xsumcp", "xsumcn"]),
+    ("open2", "giar_sampler", ["xholdp", "xholdn"]),
+]
+
+
+@pytest.mark.parametrize("bench_subckt, block, names", COPIES)
+def test_loops_bench_copies_match_the_blocks(bench_subckt, block, names):
+    copies = devices(LOOPS, bench_subckt)
+    originals = devices(BLOCK[block], block)
+    for name in names:
+        assert copies[name] == originals[name], f"{bench_subckt}.{name} differs from {block}.{name}"
+
+
+@pytest.mark.parametrize("bench_subckt, block", [("open1", "giar_int1"), ("open2", "giar_int2")])
+def test_loops_bench_otas_match_the_integrators(bench_subckt, block):
+    assert devices(LOOPS, bench_subckt)["xo"] == devices(BLOCK[block], block)["xota"]
+
+
+def test_a_changed_copy_is_seen(tmp_path):
+    changed = tmp_path / "loops.sp"
+    changed.write_text(LOOPS.read_text().replace("xc2p x2p vgp cap_cmim w=51.58u l=51.58u",
+                                                 "xc2p x2p vgp cap_cmim w=51.0u l=51.58u"))
+    assert devices(changed, "open2")["xc2p"] != devices(BLOCK["giar_int2"], "giar_int2")["xc2p"]
+
+
+def test_a_missing_subcircuit_fails():
+    with pytest.raises(ValueError):
+        devices(LOOPS, "open3")
