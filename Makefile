@@ -1,12 +1,17 @@
 PYTHON ?= python3
 CONFIG = signoff/giar.toml
 
-.PHONY: all cosim unit rtl-test test signoff sim sweep converter clean
+.PHONY: all cosim layout unit rtl-test test signoff sim sweep converter clean
 
 all: cosim
 
 cosim:
 	$(MAKE) -C rtl
+
+# GDS of the drawn flash comparator and ladder, which the benches simulate after extraction
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(LAYOUT_PYTHON) layout/giar_flash.py build/gds
 
 unit:
 	$(PYTHON) -m pytest -q giar/tests
@@ -15,22 +20,57 @@ rtl-test:
 	$(MAKE) -C rtl test
 
 # what CI runs; the pending list is printed whatever the verdict
-test: cosim unit rtl-test
-	status=0; signoff run $(CONFIG) || status=$$?; \
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: cosim layout unit rtl-test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one transistor run of the convert bench at tt
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) convert --corner tt
 
 # the converter bench at one corner (22 transistor conversions in three chains, about 1.5 hours)
 CORNER ?= tt
-converter: cosim
+converter: cosim layout
 	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
 
-# dense residue sweep of the loop model at every corner
+# each block's shortest bench at the crossed supply and temperature corners and at both rc corners
+.PHONY: crossed mismatch offset-shift
+CROSSED_CORNERS = ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs
+CROSSED_BENCHES = loops start offset flash trips timing
+CROSSED_JOBS ?= 2
+crossed: cosim
+	@mkdir -p build/signoff
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'out=build/signoff/crossed_$$0_$$1; \
+	signoff sim benches/crossed.toml $$1 --corner $$0 --samples 0 -j 1 --out $$out > $$out.log 2>&1; status=$$?; \
+	cat $$out.log; exit $$status'
+	@echo "rows missed:"; ! grep -h '^row ' build/signoff/crossed_*.log | grep -v ', met '
+
+# offset and flash comparator sigma over 200 mismatch samples at tt
+MISMATCH_JOBS ?= 2
+mismatch:
+	@mkdir -p build/signoff
+	for bench in offset flash; do \
+	signoff sim $(CONFIG) $$bench --corner tt --samples 200 -j $(MISMATCH_JOBS) \
+	--out build/signoff/mismatch_$$bench > build/signoff/mismatch_$$bench.log 2>&1 || exit 1; \
+	grep '^row ' build/signoff/mismatch_$$bench.log; done
+
+# offset bench on an OTA copy with 2 mV in series with one input gate, mismatch off
+offset-shift:
+	@mkdir -p build/offset_shift
+	sed 's/^xm1 d1n ip tail /vshift ipshift ip dc 2m\nxm1 d1n ipshift tail /' circuits/giar_ota.sp > build/offset_shift/giar_ota.sp
+	grep -q '^vshift ipshift ip dc 2m' build/offset_shift/giar_ota.sp
+	signoff sim benches/offset_shift.toml offset offset_probe --corner tt --samples 0 -j 1 --out build/signoff/offset_shift
+	signoff sim benches/offset_shift.toml offset offset_probe -D otadir=circuits --corner tt --samples 0 -j 1 \
+	--out build/signoff/offset_shift_none
+	@for out in offset_shift offset_shift_none; do for bench in offset offset_probe; do echo "$$out $$bench:"; \
+	grep -E '^[a-z0-9_]+ = [-+0-9]' build/signoff/$$out/spec/$$bench/tt/run.log; done; done
+
+# dense residue sweep of the loop model at every corner, and the search for the loop coefficients
+# (about eight CPU minutes, or seconds with ARGS=--recorded); numpy is held to one thread
 sweep:
-	$(PYTHON) -m giar.sweep
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m giar.sweep $(ARGS)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-giar flash comparator: input-referred offset
+giar flash comparator: input-referred offset, ladder taps
 
 .options method=gear reltol=1e-4
 
@@ -33,7 +33,7 @@ xcmp vdda 0 strobe inp inn mid mid out giar_flash_cmp
 xload load out vdda 0 sg13g2_buf_1
 
 .control
-save v(out)
+save v(out) v(vref) v(m3) v(m2) v(m1) v(mid) v(p1) v(p2) v(p3)
 
 * decisions are read 10 ns after each strobe falls
 let cycle = 1
@@ -72,5 +72,33 @@ if abs(offset) > 59
   let offset = 1000
 end
 echo "offset_mv = $&offset"
+
+* ladder taps against their share of VREF before the first strobe, in units of the 134-unit string
+let units = vector(7)
+let units[0] = 21
+let units[1] = 47
+let units[2] = 57
+let units[3] = 67
+let units[4] = 77
+let units[5] = 87
+let units[6] = 113
+let taps = vector(7)
+meas tran top find v(vref) at=240n
+meas tran tap0 find v(m3) at=240n
+meas tran tap1 find v(m2) at=240n
+meas tran tap2 find v(m1) at=240n
+meas tran tap3 find v(mid) at=240n
+meas tran tap4 find v(p1) at=240n
+meas tran tap5 find v(p2) at=240n
+meas tran tap6 find v(p3) at=240n
+let taps[0] = tap0
+let taps[1] = tap1
+let taps[2] = tap2
+let taps[3] = tap3
+let taps[4] = tap4
+let taps[5] = tap5
+let taps[6] = tap6
+let ladder = vecmax(1000 * abs(taps - units / 134 * top))
+echo "ladder_err_mv = $&ladder"
 .endc
 .end

@@ -2,6 +2,10 @@ giar flash: trip points behind the residue sampler, sampler gain, held common mo
 
 .options method=gear reltol=1e-4
 
+* the flash level is included here and not listed as a cell, so that its comparators and ladder are
+* the extracted ones
+.include circuits/giar_flash.sp
+
 * supplies and references
 * The run starts from zero (uic) and ramps the supplies, because the operating point of the
 * seven latches and their floating tails does not converge at -40 C.
