@@ -47,7 +47,9 @@ end
 set low = -60
 set high = 60
 set guess = 0
-tran 0.2n 6520n 0 2n uic
+* Steps of at most 0.2 ns: near its trip point the latch regenerates for several ns, and at slow a
+* larger step through that stopped the run with a time step too small.
+tran 0.2n 6520n 0 0.2n uic
 repeat 13
   let last = length(time) - 1
   let decision = v(out)[last]
@@ -75,13 +77,13 @@ echo "offset_mv = $&offset"
 
 * ladder taps against their share of VREF before the first strobe, in units of the 134-unit string
 let units = vector(7)
-let units[0] = 21
-let units[1] = 47
-let units[2] = 57
+let units[0] = 17
+let units[1] = 53
+let units[2] = 60
 let units[3] = 67
-let units[4] = 77
-let units[5] = 87
-let units[6] = 113
+let units[4] = 74
+let units[5] = 81
+let units[6] = 117
 let taps = vector(7)
 meas tran top find v(vref) at=240n
 meas tran tap0 find v(m3) at=240n

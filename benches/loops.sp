@@ -62,14 +62,14 @@ xdac vdda lo vref clk den vdda vgp vgn giar_dac
 
 * next stages: r2 into integrator 2 (its virtual ground taken as vcm), the summer with its other
 * two branches at vcm, and the wire, each a copy of the block's own device
-xr2p x1p vcm lo rppd w=1u l=1206.9u
-xr2n x1n vcm lo rppd w=1u l=1206.9u
-xsumnx1 x1p sn lo rppd w=0.5u l=393.6u
-xsumpx1 x1n sp lo rppd w=0.5u l=393.6u
+xr2p x1p vcm lo rppd w=1u l=1042.1u
+xr2n x1n vcm lo rppd w=1u l=1042.1u
+xsumnx1 x1p sn lo rppd w=0.5u l=377.3u
+xsumpx1 x1n sp lo rppd w=0.5u l=377.3u
 xsumpu vcm sp lo rppd w=0.5u l=787.4u
 xsumnu vcm sn lo rppd w=0.5u l=787.4u
-xsumpx2 vcm sp lo rppd w=0.5u l=590.5u
-xsumnx2 vcm sn lo rppd w=0.5u l=590.5u
+xsumpx2 vcm sp lo rppd w=0.5u l=484.1u
+xsumnx2 vcm sn lo rppd w=0.5u l=484.1u
 xsumcp sp lo cap_cmim w=5.8u l=5.8u
 xsumcn sn lo cap_cmim w=5.8u l=5.8u
 xwx1p x1p lo cap_cmim w=5.7u l=5.7u
@@ -90,8 +90,8 @@ xgn rep vgp rep lo sg13_lv_nmos w=72u l=3u ng=6
 xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
 
 * integrator 2 passives, reset switches and the open start-up pin, as in giar_int2
-xr2p vcm vgp lo rppd w=1u l=1206.9u
-xr2n vcm vgn lo rppd w=1u l=1206.9u
+xr2p vcm vgp lo rppd w=1u l=1042.1u
+xr2n vcm vgn lo rppd w=1u l=1042.1u
 xc2p x2p vgp cap_cmim w=51.58u l=51.58u
 xc2n x2n vgn cap_cmim w=51.58u l=51.58u
 rfp x2p vgp 10meg
@@ -108,12 +108,12 @@ xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
 
 * next stages: the summer with its other two branches at vcm, the residue sampler's hold capacitors
 * (their far plates at the mid-tap while tracking) and the wire, each a copy of the block's own device
-xsumpx2 x2p sp lo rppd w=0.5u l=590.5u
-xsumnx2 x2n sn lo rppd w=0.5u l=590.5u
+xsumpx2 x2p sp lo rppd w=0.5u l=484.1u
+xsumnx2 x2n sn lo rppd w=0.5u l=484.1u
 xsumpu vcm sp lo rppd w=0.5u l=787.4u
 xsumnu vcm sn lo rppd w=0.5u l=787.4u
-xsumpx1 vcm sp lo rppd w=0.5u l=393.6u
-xsumnx1 vcm sn lo rppd w=0.5u l=393.6u
+xsumpx1 vcm sp lo rppd w=0.5u l=377.3u
+xsumnx1 vcm sn lo rppd w=0.5u l=377.3u
 xsumcp sp lo cap_cmim w=5.8u l=5.8u
 xsumcn sn lo cap_cmim w=5.8u l=5.8u
 xholdp x2n vmid cap_cmim w=28.6u l=28.6u

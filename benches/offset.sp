@@ -37,12 +37,14 @@ rpol pol_s pol 1k
 xint1 vdda 0 en vcm rst inp inn vgp vgn x1p x1n giar_int1
 xdac vdda 0 vref clk den pol vgp vgn giar_dac
 
-* next stages: integrator 2 and the summer branch
+* next stages: integrator 2 and the summer, its other two branches at vcm
 xint2 vdda 0 en vcm rst x1p x1n x2p x2n giar_int2
-xrsum1 x1p sp 0 rppd w=1u l=773.6u
-xrsum2 x1n sn 0 rppd w=1u l=773.6u
-xrsum3 sp vcm 0 rppd w=1u l=663.0u
-xrsum4 sn vcm 0 rppd w=1u l=663.0u
+xsumnx1 x1p sn 0 rppd w=0.5u l=377.3u
+xsumpx1 x1n sp 0 rppd w=0.5u l=377.3u
+xsumpu vcm sp 0 rppd w=0.5u l=787.4u
+xsumnu vcm sn 0 rppd w=0.5u l=787.4u
+xsumpx2 vcm sp 0 rppd w=0.5u l=484.1u
+xsumnx2 vcm sn 0 rppd w=0.5u l=484.1u
 
 .options method=gear reltol=1e-4
 .save v(x1p) v(x1n) v(xdac.ca) v(xdac.cb) v(vgp) v(vgn)

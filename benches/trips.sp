@@ -64,15 +64,15 @@ while cycle <= $steps
   let cycle = cycle + 1
 end
 
-* design thresholds at x2 in mV: 0, 0.17, 0.35 and 0.80 of the 0.47 V residue
+* design thresholds at x2 in mV: 0, 0.1, 0.2 and 0.725 of the 0.559 V residue
 let intended = vector(7)
-let intended[0] = -376
-let intended[1] = -164.5
-let intended[2] = -79.9
+let intended[0] = -405.3
+let intended[1] = -111.8
+let intended[2] = -55.9
 let intended[3] = 0
-let intended[4] = 79.9
-let intended[5] = 164.5
-let intended[6] = 376
+let intended[4] = 55.9
+let intended[5] = 111.8
+let intended[6] = 405.3
 
 * windows reach 40 mV plus a quarter of each threshold beyond it
 let low = intended - 40 - abs(intended) / 4

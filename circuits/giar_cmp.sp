@@ -2,12 +2,12 @@
 
 * passive summer, conductances 1.5 : 3 : 2 (x1 crossed)
 xsumpu inp yp vssa rppd w=0.5u l=787.4u ; 400 kohm
-xsumpx1 x1n yp vssa rppd w=0.5u l=393.6u ; 200 kohm
-xsumpx2 x2p yp vssa rppd w=0.5u l=590.5u ; 300 kohm
+xsumpx1 x1n yp vssa rppd w=0.5u l=377.3u ; 192 kohm, a1 = 3.13 against the input branch
+xsumpx2 x2p yp vssa rppd w=0.5u l=484.1u ; 246 kohm, a2 = 2.44
 xsumnu inn yn vssa rppd w=0.5u l=787.4u ; matched to xsumpu
-xsumnx1 x1p yn vssa rppd w=0.5u l=393.6u ; matched to xsumpx1
-xsumnx2 x2n yn vssa rppd w=0.5u l=590.5u ; matched to xsumpx2
-xsumcp yp vssa cap_cmim w=5.8u l=5.8u ; 50 fF absorbs kickback, 4.6 ns with the 92 kohm summer
+xsumnx1 x1p yn vssa rppd w=0.5u l=377.3u ; matched to xsumpx1
+xsumnx2 x2n yn vssa rppd w=0.5u l=484.1u ; matched to xsumpx2
+xsumcp yp vssa cap_cmim w=5.8u l=5.8u ; 50 fF absorbs kickback, 4.2 ns with the 85 kohm summer
 xsumcn yn vssa cap_cmim w=5.8u l=5.8u ; matched to xsumcp
 
 * strobe

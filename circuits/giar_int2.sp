@@ -4,8 +4,8 @@ xbias vdda vssa en nb giar_bias
 xota vdda vssa nb vcm vgn vgp x2p x2n cm cm giar_ota nt=6 nf=1 nc=3 ns=4 n5=2 cw=40.8u rl=30u
 
 * input resistors and integrating capacitors
-xr2p x1p vgp vssa rppd w=1u l=1206.9u         ; 312 kohm with c2 gives k2 = 0.4
-xr2n x1n vgn vssa rppd w=1u l=1206.9u         ; matched to r2p
+xr2p x1p vgp vssa rppd w=1u l=1042.1u         ; 269 kohm with c2 gives k2 = 0.464
+xr2n x1n vgn vssa rppd w=1u l=1042.1u         ; matched to r2p
 xc2p x2p vgp cap_cmim w=51.58u l=51.58u       ; 4 pf
 xc2n x2n vgn cap_cmim w=51.58u l=51.58u       ; matched to c2p
 

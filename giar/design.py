@@ -5,12 +5,12 @@ T = 500e-9
 VREF = 0.5
 VCM = 0.45
 
-# loop at the typical corner
+# loop at the typical corner, as chosen by make sweep
 K1 = 0.3
-K2 = 0.4
+K2 = 0.464
 B = 1.0
-A1 = 3.0
-A2 = 2.0
+A1 = 3.13
+A2 = 2.44
 U_REF = 0.667
 # centroid of the DAC pulse after the CLK fall, in cycles
 DAC_DELAY = 0.1
@@ -20,11 +20,11 @@ RC = {"tt": 1.0, "slow": 1.2, "fast": 0.82}
 FULL_SCALE = 0.4
 
 # flash, in volts of x2 (differential)
-DESIGN_RESIDUE = 0.47
-THRESHOLD_SHAPE = np.array([-0.80, -0.35, -0.17, 0.0, 0.17, 0.35, 0.80])
+DESIGN_RESIDUE = 0.559
+THRESHOLD_SHAPE = np.array([-0.725, -0.20, -0.10, 0.0, 0.10, 0.20, 0.725])
 THRESHOLDS = DESIGN_RESIDUE * THRESHOLD_SHAPE
 HALF_RANGE = 1.25 * DESIGN_RESIDUE
-LEVEL_SHAPE = np.array([-1.025, -0.575, -0.26, -0.085, 0.085, 0.26, 0.575, 1.025])
+LEVEL_SHAPE = np.array([-0.9875, -0.4625, -0.15, -0.05, 0.05, 0.15, 0.4625, 0.9875])
 
 TAP_BITS = 14
 LEVEL_BITS = 14

@@ -43,21 +43,51 @@ class Loop:
         x1, x2 = self.states(u, v, design.N)
         return v, x2, max(peak1, abs(x1)), max(peak2, abs(x2))
 
+    def convert_many(self, inputs, offset=0.0):
+        """convert() for an array of inputs at once: decisions (inputs x N), residues and peaks.
+
+        The sums are kept as running sums, so where the comparator input is zero to rounding (zero
+        input) a decision can differ from convert().
+        """
+        u = np.asarray(inputs, dtype=float)
+        drive = u / self.u_ref
+        v = np.empty(u.shape + (design.N,))
+        v[..., 0] = np.where(self.b * u + offset >= 0, 1.0, -1.0)
+        # running sums of the decisions, plain and weighted as in states()
+        total = v[..., 0].copy()
+        weighted = v[..., 0] * (0.5 - self.delay)
+        peak1 = np.zeros(u.shape)
+        peak2 = np.zeros(u.shape)
+        for n in range(1, design.N + 1):
+            x1 = self.k1 * (drive * (n - 0.5) - total)
+            x2 = self.k1 * self.k2 * (drive * (n - 0.5) ** 2 / 2 - weighted)
+            peak1 = np.maximum(peak1, np.abs(x1))
+            peak2 = np.maximum(peak2, np.abs(x2))
+            if n == design.N:
+                break
+            y = self.b * u / self.u_ref + self.a1 * x1 + self.a2 * x2 + offset
+            v[..., n] = np.where(y >= 0, 1.0, -1.0)
+            weighted = weighted + total + v[..., n] * (0.5 - self.delay)
+            total = total + v[..., n]
+        return v, x2, peak1, peak2
+
 
 def flash_code(x2, thresholds=design.THRESHOLDS):
     """Thermometer count of the thresholds below x2."""
     return int(np.sum(x2 > np.asarray(thresholds)))
 
 
-def dense_sweep(corner, points=4001):
+def flash_codes(x2, thresholds=design.THRESHOLDS):
+    """flash_code() for an array of residues."""
+    return np.sum(np.asarray(x2)[..., None] > np.asarray(thresholds), axis=-1)
+
+
+def dense_sweep(corner, points=4001, loop=None, half_range=design.HALF_RANGE):
     """Largest residue and peak states over full scale at one corner."""
-    loop = Loop(corner)
-    worst = (0.0, 0.0)
-    peak1 = peak2 = 0.0
-    for u in np.linspace(-design.FULL_SCALE, design.FULL_SCALE, points):
-        _, x2, p1, p2 = loop.convert(u)
-        if abs(x2) > worst[0]:
-            worst = (abs(x2), u)
-        peak1, peak2 = max(peak1, p1), max(peak2, p2)
-    return {"residue": worst[0], "worst_input": worst[1], "peak_x1": peak1, "peak_x2": peak2,
-            "residue_ratio": worst[0] / design.HALF_RANGE}
+    loop = Loop(corner) if loop is None else loop
+    inputs = np.linspace(-design.FULL_SCALE, design.FULL_SCALE, points)
+    _, x2, peak1, peak2 = loop.convert_many(inputs)
+    worst = int(np.argmax(np.abs(x2)))
+    return {"residue": float(abs(x2[worst])), "worst_input": float(inputs[worst]),
+            "peak_x1": float(np.max(peak1)), "peak_x2": float(np.max(peak2)),
+            "residue_ratio": float(abs(x2[worst]) / half_range)}

@@ -9,14 +9,14 @@ import klayout.db as db
 # benches/flash.sp the tap positions in units.
 LADDER_WIDTH = 1.0
 LADDER = [
-    ("segment1", "vssa", "rm3", 21, 83.155),
-    ("segment2", "rm3", "rm2", 26, 103.015),
-    ("segment3", "rm2", "rm1", 10, 39.455),
-    ("segment4", "rm1", "rmid", 10, 39.455),
-    ("segment5", "rmid", "rp1", 10, 39.455),
-    ("segment6", "rp1", "rp2", 10, 39.455),
-    ("segment7", "rp2", "rp3", 26, 103.015),
-    ("segment8", "rp3", "vref", 21, 83.155),
+    ("segment1", "vssa", "rm3", 17, 67.26),
+    ("segment2", "rm3", "rm2", 36, 142.74),
+    ("segment3", "rm2", "rm1", 7, 27.535),
+    ("segment4", "rm1", "rmid", 7, 27.535),
+    ("segment5", "rmid", "rp1", 7, 27.535),
+    ("segment6", "rp1", "rp2", 7, 27.535),
+    ("segment7", "rp2", "rp3", 36, 142.74),
+    ("segment8", "rp3", "vref", 17, 67.26),
 ]
 LADDER_PITCH = 2.4
 

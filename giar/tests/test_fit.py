@@ -108,8 +108,10 @@ def test_decode_design_coefficients_ideal_loop():
     for u in (-0.35, -0.1, 0.0, 0.123, 0.33):
         v, x2, _, _ = loop.convert(u)
         estimate = decode.decode(v, model.flash_code(x2), taps, levels)
-        # half the widest flash bin (0.225 of the design residue), referred to the input
-        assert abs(estimate - u) < 0.225 * levels[4] / 0.085
+        # half the widest flash bin, referred to the input
+        edges = np.concatenate([[-1.25], design.THRESHOLD_SHAPE, [1.25]])
+        half_widest = np.max(np.diff(edges)) / 2
+        assert abs(estimate - u) < half_widest * levels[4] / design.LEVEL_SHAPE[4]
 
 
 def test_decode_rejects_garbage():
