@@ -34,6 +34,10 @@ block.
 | The first flash bench used a 10 ns strobe in 200 ns cycles and cost 2 to 4.5 CPU minutes per mismatch sample | Trip search and offset search in one deck | Split into the flash bench (one comparator's offset, about 12 s a sample) and the trips bench (whole flash behind the sampler with the macro's timing, once per corner) |
 | Flash comparator offset 8.6 mV sigma on five samples on the realistic bench | 1.2 um2 input devices | 2 um2 input devices, 6.55 mV; the larger gates lowered the sampler gain from 0.951 to 0.936, which leaves the trip points 2 to 3% wide (open) |
 | Ladder taps could not be placed within 2% of the intended thresholds with 68 units | Too coarse a unit | 134 equal units with taps 10, 20 and 46 units from the middle |
+| The extracted flash comparator found no trip within ±60 mV in any of 30 samples | Unequal routing: 7.2 fF from xa to the tail against 1.2 fF from xb, and 2 fF more on ob than on oa (on the schematic 1 fF on xa moves the trip by 10 mV) | The comparator is routed mirror-symmetric about its centre line, and oa, ob, out and outb cross sides in one channel only; the systematic offset fell from over 60 mV to 1.09 mV |
+| DRC pSD.b (0.31 um) between PMOS fingers 0.6 um apart, and an off-grid via at a standard-cell pin | Separate implant boxes per finger; a pin position of 1.4125 um | One pSD box over each PMOS row; the via at 1.41 um |
+| Trips ran on the schematic comparators although they were drawn | giar_flash was a listed cell, and a listed parent brings its children as schematics | giar_flash is no longer listed; the trips bench includes it, and giar_adc lists it as part of its own schematic |
+| With the ladder re-tapped for the new loop (7, 14 and 50 units from the middle), the flash bench stopped at slow with a time step too small 10 ns after a strobe, trouble at node vref | Near its trip point the comparator regenerates for several ns at ss and -40 C, and the bench let the step grow to 2 ns through that | Steps of at most 0.2 ns in the flash bench; the slow run then finished (ladder tap error 0.080 mV) |
 
 ## Conversion control and macro sequencing
 
@@ -50,6 +54,15 @@ block.
 | Deciding v[0] at the CLK fall of cycle 0 kept the DAC flop clock 2.8 to 3.5 ns behind every CLK fall, through six delay cells, and the strobe clock two cells behind every rise | v[0] was taken at the same fall that clocks the DAC flop | v[0] is strobed late in the high half of cycle 0, while both integrators are in reset: the reset rise is delayed once more by 208 kOhm and 433 fF and squared by two inverters, about 85 ns after the cycle-0 rise at tt and slow and 62 ns at fast. The DAC flop is clocked on the CLK fall itself and the strobe of cycles 1 to 63 follows clkb. Timing bench: resolved comparator to DAC flop clock 155.9, 155.3 and 188.0 ns, hold to reset 9.14, 11.96 and 7.05 ns, polarity to discharge 0.86, 1.14 and 0.71 ns at tt, slow and fast |
 | With that timing the timing bench stopped at slow 19.5 ns after the first clock rise, before the first conversion | The strobe of the first cycle after enable came while the integrators were still in their start-up hold with outputs near 0.77 V; the comparator's PMOS pairs were nearly off at ss and -40 C and had not resolved 18 ns later, by which time the steps had grown past the grid | The loop strobe is armed by the first cycle 0 after enable (a NAND latch set by q0 and cleared while EN is low); the slow run then finished |
 
+
+## Loop model and coefficients
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The 8001-point dense sweep missed the largest residue by up to 11% (0.503 V against 0.5606 V on 512001 points for an early candidate), enough to push the residue ratio of a candidate that looked sized at 0.72 to 0.80 | The residue peaks within input ranges narrower than 0.1 mV | The sweep takes 256001 points, within 1% of 512001; the loop chosen by `make sweep` was judged on it |
+| The choice's inner threshold fell at 6.43 ladder units, a 44.8 mV step against the 48 mV that six sigmas of the 8 mV flash offset need | The threshold shape ignored the ladder's granularity | The finest step is a whole number of ladder steps (7 units, 52.2 mV) |
+| The coefficient search first held every candidate's conversions, 3 GB | Kept for reuse | It keeps only the scores |
+
 ## Simulation time
 
 | Failure | Cause | Fix |
@@ -64,3 +77,5 @@ block.
 | The first grid stopped the convert bench exactly at a clock rise (34.0 us), with no node named | Its points sat on the clock's corners | The grid runs behind the clock. The convert bench then ran whole at tt (error 3.95 mV, 187 uW, 35.7 CPU minutes for three conversions) and at slow |
 | With that grid the convert bench stopped at fast, 0.5 ns after a CLK fall at 25.75 us (NaN at node vref) | The probed PSP103 copy showed the first iterate of a 0.1 ns step throw the discharge-enable gate, the DAC flop and the loop comparator's set-reset latch to 5 to 1e4 V while the clock buffer switched | Grid points every 0.1 ns in the first ns after each clock edge. The convert bench then ran whole at tt, slow and fast, one run each (45 to 47 CPU minutes for three conversions, three runs side by side with three other ngspice runs); the tt run read an error of 3.73 mV and 187 uW |
 | Bench-side kit buffers at the d_cosim inputs cost 48 PSP devices in every macro run | The wrapper modelled the control logic's pins with cells outside the IP | The bridges read the macro's outputs directly, with 5 fF pin loads |
+| With the grid a conversion took about 15 CPU minutes, 418 time points a cycle: 56 in the first ns after each clock edge and 90 more within 9 ns of them | The grid's 46 breakpoints a cycle, and two chains of delay cells (six for the DAC flop clock, two for the strobe clock) that spread each group of edges over 3 to 4 ns | The cycle timing of the next sequencing rows, a grid of 22 points a cycle (every 0.2 ns in the first ns after each edge, every 0.5 ns to 3 ns after a rise and 4 ns after a fall), and the ladder as one resistor per segment. A 17 us copy of the tt convert deck (33 cycles, run side by side with seven other jobs) went from 13,988 accepted time points and 57,133 Newton iterations to 10,392 and 38,304 with the new timing and the 0.1 ns grid, and to 9,005 and 34,229 with the 0.2 ns grid; every BIT of the three runs agreed. The convert bench then ran whole at tt, slow and fast (51,048, 50,716 and 51,598 time points for 98 us, 26.2, 26.8 and 26.4 CPU minutes side by side with seven other jobs), against 45 CPU minutes for 81,840 points before: about 8.7 CPU minutes a conversion, still far from the three that would put the converter bench in CI (open) |
+| A larger largest step (tmax 25 ns) stopped the 17 us copy at 64 ns, during the supply ramp; tmax 15 ns ran but saved only 4% of the time points and 2% of the iterations | Latches settling on the ramp in long steps; between clock edges the steps are few anyway | tmax stays at 10 ns |
