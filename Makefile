@@ -41,11 +41,13 @@ CROSSED_BENCHES = loops start offset flash trips timing
 CROSSED_JOBS ?= 2
 crossed: cosim
 	@mkdir -p build/signoff
-	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
 	xargs -P $(CROSSED_JOBS) -n 2 sh -c 'out=build/signoff/crossed_$$0_$$1; \
 	signoff sim benches/crossed.toml $$1 --corner $$0 --samples 0 -j 1 --out $$out > $$out.log 2>&1; status=$$?; \
-	cat $$out.log; exit $$status'
-	@echo "rows missed:"; ! grep -h '^row ' build/signoff/crossed_*.log | grep -v ', met '
+	cat $$out.log; exit $$status' || status=1; \
+	echo "rows missed:"; if grep -h '^row ' build/signoff/crossed_*.log | grep -v ', met '; then status=1; fi; \
+	exit $$status
 
 # offset and flash comparator sigma over 200 mismatch samples at tt
 MISMATCH_JOBS ?= 2

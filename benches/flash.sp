@@ -77,13 +77,13 @@ echo "offset_mv = $&offset"
 
 * ladder taps against their share of VREF before the first strobe, in units of the 134-unit string
 let units = vector(7)
-let units[0] = 17
-let units[1] = 53
+let units[0] = 18
+let units[1] = 54
 let units[2] = 60
 let units[3] = 67
 let units[4] = 74
-let units[5] = 81
-let units[6] = 117
+let units[5] = 80
+let units[6] = 116
 let taps = vector(7)
 meas tran top find v(vref) at=240n
 meas tran tap0 find v(m3) at=240n

@@ -48,6 +48,9 @@ vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 5
 + r=0 td=1.00005u
 rgrid0 grid0 0 1k
 
+.include circuits/giar_flash.sp
+.include circuits/giar_adc.sp
+
 xdut vdda 0 inp inn vref vcm en clk c0 bit th0 th1 th2 th3 th4 th5 th6 giar_adc
 xctrl vdda 0 clk rst_n en bit th0 th1 th2 th3 th4 th5 th6 c0 valid chan bit_q code2 code1 code0 giar_ctrl_cosim
 

@@ -17,6 +17,9 @@ CONVERSION = design.N * design.T
 THERM_MARGIN = 0.02
 SAMPLE_DELAY = 100e-9
 
+# the kit cells that giar_adc places itself; the blocks' own come first with the netlist
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
          "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
          "v(xdut.strobe)", "v(xdut.decision)", "v(xdut.xcmp.yp)", "v(xdut.xcmp.yn)"]
@@ -25,7 +28,8 @@ SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(c
 def spiceinit(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -46,6 +50,7 @@ def deck(inputs, header, netlist):
     return f"""giar converter chain
 .include {header}
 .include {netlist}
+.include {STDCELLS}
 .include giar_ctrl_cosim.spice
 .include {ROOT / "benches/macro_fixture.sp"}
 

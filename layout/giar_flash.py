@@ -9,14 +9,14 @@ import klayout.db as db
 # benches/flash.sp the tap positions in units.
 LADDER_WIDTH = 1.0
 LADDER = [
-    ("segment1", "vssa", "rm3", 17, 67.26),
+    ("segment1", "vssa", "rm3", 18, 71.235),
     ("segment2", "rm3", "rm2", 36, 142.74),
-    ("segment3", "rm2", "rm1", 7, 27.535),
+    ("segment3", "rm2", "rm1", 6, 23.565),
     ("segment4", "rm1", "rmid", 7, 27.535),
     ("segment5", "rmid", "rp1", 7, 27.535),
-    ("segment6", "rp1", "rp2", 7, 27.535),
+    ("segment6", "rp1", "rp2", 6, 23.565),
     ("segment7", "rp2", "rp3", 36, 142.74),
-    ("segment8", "rp3", "vref", 17, 67.26),
+    ("segment8", "rp3", "vref", 18, 71.235),
 ]
 LADDER_PITCH = 2.4
 

@@ -1,0 +1,126 @@
+# Crossed corners
+
+The locked corners pair the slow process with 1.08 V and -40 C and the fast process with 1.32 V and 85 C. The crossed corners pair each process with the other end of the supply and temperature ranges, and hold the transistors typical while the resistors and capacitors move to one end together. They are defined in `benches/crossed.toml`, which includes `signoff/giar.toml` and adds four corners. The passives of the ss and ff crossings follow their transistors as in the locked slow and fast corners, so ss takes wcs and ff takes bcs.
+
+| Corner | Transistors | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_hot_high | ss | 1.32 V | 85 C | wcs |
+| ff_cold_low | ff | 1.08 V | -40 C | bcs |
+| tt_rc_wcs | tt | 1.2 V | 27 C | wcs |
+| tt_rc_bcs | tt | 1.2 V | 27 C | bcs |
+
+`make crossed` runs each block's shortest bench once at each corner, two runs at a time, with mismatch off:
+
+    signoff sim benches/crossed.toml BENCH --corner CORNER --samples 0 -j 1 --out build/signoff/crossed_CORNER_BENCH
+
+It prints every figure and row and ends by listing the rows that were not met. These runs are not part of CI.
+
+## Results
+
+The figures below come from one `make crossed` run started at 2026-12-21 00:28 UTC, which took 26 minutes. Its circuits, benches and `signoff/giar.toml` were those of commit 1a4f4d8 (retuned loop coefficients), except that the flash bench's first run, at ss_hot_high, still stepped up to 2 ns. That run was repeated at 00:55 UTC with the committed bench (1.28 mV before, 1.25 mV after). The flash comparator and ladder were simulated from their extracted layouts, every other block from its schematic. signoff replaces each row's corners with the one asked for, so the rows that the specification sets at the slow corner alone (gbw_int1, pm_int1, gbw_int2, pm_int2) are printed here against their limits for information.
+
+### Integrator loops (loops)
+
+| Figure | Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|---|---|
+| gbw1_mhz | gbw_int1 (slow) | at least 6 | 9.34 | no value | 9.70 | 13.27 |
+| pm1_deg | pm_int1 (slow) | at least 55 | 69.0 | no value | 70.3 | 63.0 |
+| gbw2_mhz | gbw_int2 (slow) | at least 6 | 7.71 | no value | 8.05 | 10.98 |
+| pm2_deg | pm_int2 (slow) | at least 55 | 76.0 | no value | 77.4 | 69.2 |
+| dm_pm_min_deg | stable_dm | at least 45 | 69.0 | no value | 70.3 | 63.0 |
+| cm_pm_min_deg | stable_cm | at least 45 | 60.4 | no value | 60.5 | 53.7 |
+| sat_margin_mv | saturation_margin | at least 50 | 64.3 | -99.9 (wrong operating point) | 96.0 | 82.5 |
+| gain1_db | | | 71.2 | no value | 72.5 | 72.1 |
+| gain2_db | | | 70.0 | no value | 71.6 | 71.1 |
+
+### Bias start-up (start)
+
+| Figure | Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|---|---|
+| start_ratio | bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 |
+| cm_start_mv | cm_start | at most 50 | 14.3 | 8.1 | 10.7 | 14.7 |
+
+### Integrator 1 and DAC offset (offset)
+
+These are nominal runs. The row offset_sigma is a sigma over 30 mismatch samples and does not apply to one run, so the figures are the systematic offset alone.
+
+| Figure | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|
+| offset_mv | -0.069 | 0.010 | -0.029 | -0.031 |
+| dac_left | 7.3e-5 | 3.9e-6 | 5.3e-5 | 4.3e-6 |
+
+### Flash comparator (flash)
+
+Nominal runs, as for the offset bench. The row flash_offset_sigma is a sigma over 30 samples.
+
+| Figure | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|
+| offset_mv | 1.25 | 1.06 | 1.24 | 1.24 |
+| ladder_err_mv | 0.118 | 0.068 | 0.095 | 0.045 |
+
+### Sampler, ladder and whole flash (trips)
+
+| Figure | Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|---|---|
+| trip_err_mv | trip_error | at most 20 | 13.8 | 18.2 | 12.7 | 19.3 |
+| sampler_gain | | | 0.932 | 0.920 | 0.932 | 0.921 |
+| cm_err_mv | | | -0.69 | -0.78 | -0.65 | -0.85 |
+| trip0_mv to trip6_mv | | | -411.4, -114.5, -55.5, 2.8, 61.4, 120.8, 419.1 | -416.9, -116.6, -57.2, 2.8, 62.2, 122.9, 423.5 | -411.4, -114.5, -56.3, 2.8, 61.4, 120.8, 418.0 | -416.9, -115.5, -56.3, 3.4, 62.2, 121.9, 424.6 |
+
+### Cycle-0 timing (timing)
+
+| Figure | Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
+|---|---|---|---|---|---|---|
+| hold_to_rst_ns | hold_to_reset | at least 5 | 10.77 | 7.59 | 10.80 | 7.51 |
+| pol_to_den_ns | discharge_after_polarity | at least 0.5 | 0.929 | 0.581 | 0.866 | 0.855 |
+| cmp_to_dac_clock_ns | dac_clock_after_decision | at least 1 | 158.5 | 186.5 | 158.0 | 187.1 |
+| therm_setup_ns | therm_window | at least 20 | 245.1 | 246.7 | 246.5 | 246.5 |
+| strobe_gap_ns | | | 250.1 | 250.1 | 250.1 | 250.1 |
+
+## Rows not met
+
+Every row was met at every crossed corner except the seven rows of the loops bench at ff_cold_low, which gave no value. The bench's operating point did not converge at ff, 1.08 V and -40 C (ngspice: dynamic and true gmin stepping failed), the point it kept has a least saturation margin of -99.9 mV, and every loop-gain crossing measure then found nothing. A check that cannot run fails, so these rows count as missed. An earlier run of the same corner at 23:53 UTC, before the summer and R2 were retuned in `benches/loops.sp`, converged and read 13.7 MHz, 63.9 deg, 12.6 MHz, 76.7 deg, 55.5 deg (common mode) and 87.8 mV, all within their limits. The same run on commit e242de4 at 00:57 UTC failed in the same way (`build/signoff/crossed_check_loops_ff`), while the locked slow corner converged and met every row (8.56 MHz, 75.2 deg, 6.96 MHz, 79.8 deg, 64.0 deg common mode, 61.8 mV, in `build/signoff/crossed_check_loops_slow`). The failure therefore lies in the loops bench's operating point with the new loads at ff and -40 C, not in a measured margin, and the bench's nodesets need another look there.
+
+The closest margins are trip_err_mv at tt_rc_bcs and ff_cold_low (19.3 and 18.2 mV against 20 mV) and pol_to_den_ns at ff_cold_low (0.581 ns against 0.5 ns). The worst trip point is the upper outer one at every crossed corner, 12.7 to 19.3 mV beyond its intended 405.3 mV, and it is furthest out at the two corners with bcs passives, where the sampler gain is lowest (0.920 and 0.921), because a lower gain moves every trip point outward at x2.
+
+## Offset bench with a 2 mV input shift
+
+`make offset-shift` writes a copy of giar_ota with a 2 mV source in series with the gate of m1 into `build/offset_shift/` and runs the offset bench and `benches/offset_probe.sp` at tt with mismatch off, once on the copy and once on the unchanged OTA (`-D otadir=circuits`). The copy serves both integrators. Run at 2026-12-21 00:23 UTC, it read:
+
+| Run | offset_mv |
+|---|---|
+| unchanged OTA | -0.025 |
+| 2 mV shift | 6.107 |
+| difference | 6.132 |
+
+The offset of OTA1 reaches the input through the input resistors at unity and through the DAC charge, which ends each discharge at the virtual-ground difference, at U_ref/VREF = 2 R_in C_D / T = 1.333. For 2 mV that is 2.33 times, or 4.67 mV. The factor holds, and the excess comes from the virtual-ground difference itself, which is larger than the 2 mV shift during the bench's window.
+
+The offset bench starts from an operating point with RST asserted. Reset shorts the outputs and the virtual grounds differentially, so an offset has no differential feedback and the first-stage outputs split (o1n - o1p is -367 mV at 0.2 us with the shift and 0 without it). The class-AB sink gates follow o1 through 1 pF and return to nb through 500 kOhm, so at the operating point they sit at nb. When RST falls at 250 ns, o1 returns and the step is coupled onto the sink gates. The sink current imbalance that follows decays over microseconds, and it is balanced by an extra input difference. The probe reads these differences between the shifted and the unchanged OTA:
+
+| Quantity | Cycles 2 to 6 (1 to 3 us) | Cycles 10 to 14 (5 to 7 us) | Cycles 2 to 6 after a second, 245 ns reset at 7 us |
+|---|---|---|---|
+| Virtual grounds, mean (mV) | 2.80 | 1.97 | 1.95 |
+| Virtual grounds at discharge end (mV) | 2.55 | | |
+| x1 drift (mV) | 10.76 | 8.34 | 8.31 |
+| Input-referred (mV) | 6.13 | 4.75 | 4.73 |
+| g7 - g8 (mV) | 75.6 at 1 us | | 3.7 at 8 us |
+
+The input-referred values divide the drift by 1.756 mV of drift per mV of input, which is the offset bench's own calibration. In the bench's window the two paths add up to 2.80 + 1.333 x 2.55 = 6.21 mV, within 1.3% of the 6.13 mV read. The bench's nulling by a 2 mV input step is linear and correct, and the finite gain moves the virtual grounds by under 2% of the shift once the sink gates have settled.
+
+In a conversion RST lasts one clock half. During it o1 moves only 61 mV, and 0.75 us after it the sink gates differ by 3.7 mV, so the offset after it is 4.73 mV, 2.36 times the shift. The remaining 1.4% above 2.33 was not separated further (nominal R_in C_D against the drawn values and the DAC's parasitic capacitance). The review's earlier 5.78 mV was read on an earlier OTA.
+
+The bench is therefore wrong for this row: it measures the integrator while the sink gates still carry the charge of a reset held since the operating point, which no conversion sees. With mismatch the effect is larger, because every source of OTA offset drives the first stage apart in that reset. Four samples at tt (seeds 1 to 4) read 1.02, 1.67, 0.50 and -1.82 mV on the offset bench (`signoff sim signoff/giar.toml offset --corner tt --samples 4 -j 1 --out build/signoff/offset_mismatch4`, sigma 1.52 mV) and 0.68, 1.15, 0.34 and -1.20 mV with the change below (`build/signoff/offset_cycle0_mismatch4`, sigma 1.02 mV), smaller by a factor of 1.45 to 1.52 in every sample. Both ran at about 00:10 UTC, before the summer loads in the bench were retuned. The offset bench overstates offset_sigma by about half, on the safe side.
+
+The change to `benches/offset.sp` adds a cycle-0 reset and measures after it, where the sink gates have settled:
+
+- `vrst rst_s 0 pwl(0 {vdd} 250n {vdd} 251n 0)` becomes `vrst rst_s 0 pwl(0 {vdd} 250n {vdd} 251n 0 5005n 0 5006n {vdd} 5250n {vdd} 5251n 0)`.
+- Both `tran 2n 3.1u` become `tran 2n 8.1u`.
+- In both runs `at=1.0u` becomes `at=6.0u` and `at=3.0u` becomes `at=8.0u`.
+- `cdon` is taken `at=7.24u` and `cdend` `at=7.495u`, which keeps the same polarity as before.
+- The comment names the window as cycles 2 to 6 after a cycle-0 reset.
+
+A copy with these changes (written by sed into `build/offset_shift/offset_cycle0.sp`, run through `build/offset_shift/cycle0.toml`) read 4.717 mV with the shift and -0.012 mV without it at 00:23 UTC. A run costs about 2.7 times as much CPU as before (about 2 minutes instead of 50 s at tt on this machine while it was loaded).
+
+## Mismatch runs
+
+`make mismatch` runs the offset and flash benches with 200 samples each at tt (`signoff sim signoff/giar.toml BENCH --corner tt --samples 200 -j 2 --out build/signoff/mismatch_BENCH`) and prints each sigma row. It was not run, because the load average of this machine was 9.0 at the end of this work (and between 7 and 17 through most of it), above the limit of 5 set for it. At about 50 s a sample, the offset bench alone needs about 2.8 CPU hours.
