@@ -58,9 +58,12 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - OTA1 sized for at most 0.95 mV sigma; the offset bench switches the DAC in both polarities
        in a transient.
-     - offset bench, 30 samples (offset_sigma). A run on a scratch copy of giar_ota with a 2 mV
-       source in series with one input gate (tt, mismatch off, not committed) read 5.78 mV
-       against about 4.7 mV expected; the excess is not explained yet.
+     - offset bench, 30 samples (offset_sigma). ``make offset-shift`` runs it on a copy of
+       giar_ota with 2 mV in series with one input gate (tt, mismatch off): 4.734 mV, against
+       -0.011 mV unshifted, 2.37 times the shift against 2.33 from 1 + U_ref/VREF. The earlier
+       reading of 5.78 mV (6.1 mV on the present OTA) came from measuring right after the bench's
+       long initial reset, while the class-AB sink gates were still settling; the bench now
+       measures after a second, cycle-0 length reset.
    * - 7
      - Flash sized at 1.25 times the largest residue puts loop_bounded at its limit, and the
        largest residue lies at an input no planned conversion used.
@@ -119,8 +122,10 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        charge at the half-cycle end.
      - moderate
      - (R_D + 2/(w_u C1)) C_D at most T/20 at slow; OTA1's output stage sized for the pulse.
-     - offset bench prints the charge left on C_D at the cycle end; the slow corner left
-       1.9e-4 against the 1e-4 budget in the first cut (open).
+     - offset bench prints the charge left on C_D at the cycle end (dac_left). The first cut
+       left 1.9e-4 at slow against the 1e-4 budget; with the discharge now enabled about 1 ns
+       after the CLK fall instead of 20 ns, it leaves 4.5e-5 at slow and 5.1e-6 at tt
+       (``signoff sim signoff/giar.toml offset --samples 0`` at commit 93a37fb).
    * - 15
      - In cycle 0 the discharge ran with the previous conversion's polarity for 2 to 4 ns.
      - serious
@@ -183,3 +188,63 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        conversion have passed.
      - RTL testbench (start-up counts 0 to 3); the converter runner refuses a chain whose
        settling conversion is strobed valid.
+
+Review of the first whole macro
+-------------------------------
+
+The first transistor design of the whole macro was read again once it ran, with the same method.
+Its findings and their cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The convert transient stopped with a time step too small before its first result, so
+       function_tt and power_tt were never measured.
+     - serious
+     - The cause was found: the kit's OSDI transistor models have no voltage limiting, and a
+       flop or latch switching inside a large time step drove the Newton iteration to NaN, from
+       which every retry started. No rc delay drives a flop or latch, every cycle has two short
+       groups of edges after the CLK edges, a time-step grid covers them, and the loop strobe is
+       armed by the first cycle 0 after enable (``doc/failures.md``, Simulation time and
+       sequencing).
+     - convert bench at tt (function_tt, power_tt) and at every corner (loop_decisions); it ran
+       whole at tt, slow and fast.
+   * - M2
+     - The trapezoidal rule steps across the strobe and the regeneration and takes loop
+       decisions against summer inputs of up to 200 mV.
+     - serious
+     - Gear integration in every macro deck; each strobe is checked against the summer's
+       differential input.
+     - row loop_decisions: decisions against the summer input by more than 20 mV, at most 0 at
+       every corner (convert bench); the converter bench prints the same count.
+   * - M3
+     - 8 to 10 CPU minutes a conversion against 2 planned keep the converter bench out of CI.
+     - serious
+     - Fewer separately timed edges (the DAC flop on the CLK fall, no delay chains for the DAC
+       and strobe clocks), a grid of 22 points a cycle, the ladder as one resistor per segment.
+     - README, Simulation time: time points and CPU of the convert bench. The three-minute
+       target is not reached, and the converter bench stays outside CI (pending).
+   * - M4
+     - Left open by the first cut: the DAC left 1.9e-4 of its charge at slow; integrator 2
+       recovered slowly from a common-mode upset; the flash trip points sat 2 to 3% wide.
+     - moderate
+     - Discharge enabled about 1 ns after the CLK fall; ladder taps placed for the trip gain of
+       the whole flash behind the sampler.
+     - offset bench (dac_left 4.5e-5 at slow); trips bench (row trip_error); the common mode of
+       x1 and x2 in the convert runs at tt, slow and fast stayed within 51 and 33 mV of VCM
+       after the first 2 us, with no separate bench for a mid-conversion upset.
+   * - M5
+     - The loops bench carried its own copies of the integrator passives and a Thevenin summer,
+       so a change to giar_int1, giar_int2 or giar_cmp went unseen there (the sampler load was
+       0.5 pF against the block's 1.23 pF).
+     - moderate
+     - The loops bench copies every passive device for device, the summer branches and the
+       sampler's hold capacitors included.
+     - ``giar/tests/test_bench_copies.py`` holds each copy to its block's instance.
