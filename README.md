@@ -66,61 +66,96 @@ measured or not met are listed with their reasons in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients |
-| `make test` | What CI runs: builds the d_cosim module, runs the Python and RTL tests, then `signoff run signoff/giar.toml`, and prints `signoff/pending` |
-| `make sweep` | Dense residue sweep of the loop model at every corner (recorded below) |
-| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 22 back-to-back transistor conversions in three chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time (recorded below) |
+| `make test` | What CI runs: builds the d_cosim module and the flash layout, runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` (`giar.toml` and `giar_flash.toml`), and prints `signoff/pending` |
+| `make layout` | Draws the flash comparator and its ladder into `build/gds` with `layout/giar_flash.py` |
+| `make sweep` | Dense residue sweep of the loop model at every corner and the search for the loop coefficients (recorded below); `ARGS=--recorded` judges the recorded choice alone |
+| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 22 back-to-back transistor conversions in three chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time |
+| `make crossed` | Each block's shortest bench at the crossed corners of `benches/crossed.toml`; results in `doc/crossed_corners.md` |
+| `make mismatch` | The offset and flash benches with 200 mismatch samples each |
+| `make offset-shift` | The offset bench on a copy of the OTA with 2 mV in series with one input gate, and without it |
 
 `signoff` is a tool the project needs: it is the sign-off command installed on the design
 machines (`signoff help`), and the project does not carry or change it. The last line of a run is
 its verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the
 specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-## Loop model and flash sizing
+## Loop model and coefficients
 
 The loop model (`giar/model.py`) is the discrete-time equivalent of the loop with ideal blocks and
 the real timing: both integrators are reset while CLK is high in cycle 0, v[0] = sgn(b u) is
-decided after the reset, and each DAC charge lands a tenth of a cycle after the CLK fall. The
-design coefficients are k1 = 0.3, k2 = 0.4 at typical (moving with 1/RC), summer weights
-b : a1 : a2 = 1 : 3 : 2 in units of U_ref = 0.667 V, and a design residue D = 0.47 V at x2 with
-thresholds at 0, ±0.17 D, ±0.35 D and ±0.80 D. `make sweep` (8001 inputs over full scale at each
-corner, run on the loop model of commit 2770816, unchanged since) gives:
+decided on the reset state, and each DAC charge lands a tenth of a cycle after the CLK fall. The
+design coefficients are k1 = 0.3 and k2 = 0.464 at typical (k2 moving with 1/RC), summer weights
+b : a1 : a2 = 1 : 3.13 : 2.44 in units of U_ref = 0.667 V, and a design residue D = 0.559 V at x2
+with thresholds at 0, ±0.1 D, ±0.2 D and ±0.725 D. The outer bin is as wide as its neighbour, so
+the resolved half range is 1.25 D.
 
-| Corner | Largest residue (V) | At input (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) |
-|---|---|---|---|---|---|
-| tt | 0.2013 | -0.0054 | 0.343 | 0.433 | 0.219 |
-| slow | 0.2131 | +0.0063 | 0.363 | 0.435 | 0.220 |
-| fast | 0.3636 | +0.3936 | 0.619 | 0.437 | 0.379 |
+`make sweep` chose them. It searches k1 k2 and the summer weights on a grid, then the threshold
+shape, for the best worst-corner SNDR of the ideal loop over a DC sweep weighted as a -6 dBFS
+sine after the coefficient fit, keeping the design residue ratio at most 0.72, the integrator
+peaks inside ±0.3 V per side less a 10% guard, and the finest flash step at least six sigmas of an
+8 mV comparator offset; D is the largest residue of a 256001-point sweep over every corner plus a
+10% guard for the transistor loop. The run of commit 1a4f4d8 (484 CPU seconds) gives, with no
+noise, against the first transistor design (k2 0.4, a1 3, a2 2, D 0.47 V, thresholds 0.17, 0.35
+and 0.80 of D):
 
-The design residue ratio is therefore 0.619, inside the 0.72 that sizing allows. Peaks are
-differential, so the per-side swing stays near ±0.22 V.
+| Corner | Loop | Largest residue (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) | SNDR, reduced fit (dB) | SNDR, all taps fitted (dB) | SNDR, 12 inputs, register widths (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | previous | 0.2217 | 0.377 | 0.444 | 0.222 | 67.35 | 68.04 | 64.12 |
+| tt | chosen | 0.2442 | 0.350 | 0.445 | 0.244 | 71.48 | 71.98 | 66.37 |
+| slow | previous | 0.2210 | 0.376 | 0.442 | 0.224 | 64.19 | 65.02 | 61.97 |
+| slow | chosen | 0.1947 | 0.279 | 0.442 | 0.197 | 68.51 | 68.87 | 62.35 |
+| fast | previous | 0.3752 | 0.639 | 0.444 | 0.390 | 70.69 | 71.39 | 66.80 |
+| fast | chosen | 0.5025 | 0.719 | 0.447 | 0.525 | 74.03 | 74.62 | 68.83 |
+
+The design residue ratio is 0.719. Peaks are differential, so the per-side swing stays near
+±0.26 V. The 8001-point sweep recorded earlier for the first design read a ratio of 0.619 at fast;
+it missed the largest residue, which peaks within input ranges under 0.1 mV wide. Rounding the
+fitted coefficients to the 14-bit registers costs 0.7 to 1.7 dB at this floor, which the register
+format of the FIR combiner must address.
+
+The ladder's taps are 7, 13 and 49 units of 134 from the mid-tap. They are placed for the trip
+gain of the whole flash behind the sampler, about 0.885 from x2 to the reference difference on the
+extracted cells, rather than the sampler's own 0.936, so that the trip points land on the design
+thresholds (trips bench at tt: -405.6, -107.0, -56.3, 2.8, 62.2, 113.4 and 412.5 mV against 0,
+±55.9, ±111.8 and ±405.3 mV).
+
+## Flash layout
+
+`layout/giar_flash.py` draws the flash comparator (21.40 by 32.75 um, 700.85 um2) and its ladder
+(3348.3 um2) with the kit's PCells and standard cells, placed and wired by hand. The comparator's
+residue and reference pairs are interdigitated between dummies and the comparator is routed
+mirror-symmetric about its centre line, because 1 fF more on one regeneration node moves its trip
+by 6 to 10 mV. The ladder is one rppd segment between taps, of equal width, with dummies at both
+ends. `signoff/giar_flash.toml` judges both cells on their extracted netlists; the flash, trips
+and convert benches and the converter chains simulate the extracted cells.
+
+![Flash comparator and ladder](doc/flash_layout.png)
 
 ## Simulating the macro
 
 The macro's decks (convert, timing and the converter chains) share `benches/macro_fixture.sp`:
 supplies ramped from zero with `uic`, references and inputs through their source impedance, a
 2 MHz clock with 1 ns edges, gear integration with reltol 1e-3 and `xtrtol=7`, and a time-step
-grid. The grid is a source that drives nothing; its breakpoints make ngspice take the cells that
-switch within a few ns of each clock edge in steps of 10 to 200 ps. Without it, ngspice took
-those transitions in steps of up to 10 ns, the Newton iteration of the kit's OSDI transistor
-models (which have no voltage limiting) diverged to NaN at a switching flop or latch every few
-tens of microseconds, and the run stopped with a time step too small. For the same reason every
-flop and latch edge inside the macro follows a CLK edge within a few ns. `doc/failures.md`
-records the runs behind this.
+grid. The kit's OSDI transistor models have no voltage limiting: when a flop or latch switches
+inside a long time step, the Newton iteration can diverge to NaN, every retry starts from the
+diverged iterate, and the run stops with a time step too small. The macro is timed so that this
+cannot happen. Every cycle has two short groups of edges, the strobe within about 2 ns of the CLK
+rise and the DAC flop and discharge enable within about 2 ns of the fall, and no flop or latch
+follows an rc delay. The cycle-0 decision, strobed about 85 ns into cycle 0 while both
+integrators are in reset, is the only latch edge in between, once per conversion. The grid is a
+source that drives nothing; its breakpoints, 22 a cycle after the two edge groups and a second
+set from 50 to 120 ns after each cycle-0 rise, make ngspice take those edges in steps of 20 to
+200 ps. `doc/failures.md` records the runs behind this.
 
 ## Simulation time
 
-One transistor conversion of the whole macro, with giar_ctrl in d_cosim, takes about 15 CPU
-minutes on one core here: the convert deck at tt (three conversions, 98 us, 81,840 time points,
-418 a cycle) took 45.4 CPU minutes with the fixture of commit d58dffe (`signoff sim
-signoff/giar.toml convert --corner tt`, beside five other ngspice runs on 8 cores). That is more
-than seven times the two minutes budgeted for it. The converter bench (66 conversions over three
-corners) therefore stays out of CI, and its rows are pending; `make converter` runs it at one
-corner.
-
-In the CI run of commit e8783a3 (`.ci/run` on a clean clone, 8 cores, 44.9 minutes in all) the
-benches ran side by side and ended, counted from the start of `signoff run`, after: offset (30
-samples) 4.8 minutes, flash (30 samples) 5.3, loops 5.5, start 6.5, timing 7.4, trips 11.3 and
-convert 44.2. Three ngspice runs of the converter bench shared the machine for most of that run.
+The convert bench (three conversions and the start-up, 98 us) ran whole at tt, slow and fast on
+the timing of commit 163bf97, in 51,048, 50,716 and 51,598 time points, about 260 a cycle, and
+26.2, 26.8 and 26.4 CPU minutes, three runs side by side with five to seven other ngspice jobs on
+8 cores. One transistor conversion of the whole macro therefore costs about 8.7 CPU minutes
+loaded like that, against 15 before (81,840 points for the same deck at commit d58dffe) and the
+two minutes budgeted. The converter bench (22 conversions a corner) stays out of CI, and its rows
+are pending; `make converter` runs it at one corner.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
