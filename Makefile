@@ -21,8 +21,13 @@ rtl-test:
 
 # what CI runs; the pending list is printed whatever the verdict
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the configurations run side by side; each log is printed whole once both have ended
 test: cosim layout unit rtl-test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & done; wait; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # one transistor run of the convert bench at tt
