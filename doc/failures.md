@@ -19,6 +19,8 @@ block.
 | After a supply ramp from zero the integrator outputs went to about 1 V, then stuck at 0 V | At enable the pair current rises before the fixed load share, C1 carries the virtual grounds up, and the pair current grows about 30% with its tail Vds, beyond the CMFB range; on the return the virtual grounds fall about 0.1 V below VCM, the NMOS pair turns off, and the loop through C1 holds it off | Start-up hold: for about 1 us after EN the reset switches are closed and the virtual grounds are tied to VCM; the start bench prints the common mode 2 us after EN (row cm_start) |
 | A wider CMFB (split degenerated tail) left 31 to 53 mV of common-mode error and still collapsed at fast | The start overshoot remained | Not used |
 | Tying the virtual grounds to VCM in every reset cut the CMFB phase margin in reset to 42.2 deg at fast | C1 then loads the outputs for common mode | The tie acts during the start-up hold only |
+| A 2 mV shift of one OTA1 input device read 6.1 mV on the offset bench (5.78 mV on an earlier OTA) against the 4.7 mV that 1 + U_ref/VREF gives | The bench measured right after the long reset that starts it from the operating point: the first stage had split by 367 mV in it, and the class-AB sink gates (1 pF, 500 kOhm) came out of it 76 mV apart and settled over microseconds, so the virtual grounds stood 2.8 mV apart instead of 2 | The bench applies a second reset of one half cycle, as in cycle 0, and measures after it: 4.73 mV (`make offset-shift`) |
+| After the loop was re-chosen, the loops bench found no operating point at ff, 1.08 V and -40 C (a crossed corner): gmin and source stepping failed, and the transient start left every OTA with its virtual grounds 0.21 V below VCM and its input pair off | The latch that the integrators' start-up hold prevents in the macro; the bench leaves the hold open, and nodesets on the virtual grounds and the sink gates did not help | Open: listed in `signoff/pending`; the start bench at that corner starts the integrators correctly |
 
 ## Loop comparator, sampler and flash
 
