@@ -23,43 +23,55 @@ only calibration.
 
 ## Results
 
-The table is signoff's spec table from the CI run of commit e8783a3 (`.ci/run` on a clean clone,
-8 cores); every figure comes from the schematic with estimated wire loads. Rows that are not
-measured or not met are listed with their reasons in `signoff/pending`.
+The tables are signoff's spec tables from the CI run of commit aa9852c (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, 52 minutes, beside four other ngspice jobs): `SIGNOFF OPEN` for
+`signoff/giar.toml` and `SIGNOFF PASS` for `signoff/giar_flash.toml`. The flash comparator and
+ladder are simulated from their extracted layouts in both, every other block from its schematic
+with estimated wire loads; signoff labels a bench with any schematic block "on the schematic".
+Rows that are not measured or not met are listed with their reasons in `signoff/pending`. The
+rows for BIT and THERM around their sampling edges were judged at tt in that run and hold at every
+corner since; its convert runs read 249.1 and 249.6 ns (BIT before), 250.8 and 250.3 ns (BIT
+after) and 499.5 ns (THERM after) at slow and fast.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Model SNDR at -6 dBFS, after the coefficient fit | at least 68 |  | dB |  |  |  | not measured |
 | Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 3.7285 | mV | tt | 3.7285 | 3.7285 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 187.15 | uW | tt | 187.15 | 187.15 | met on the schematic |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 3.7722 | mV | tt | 3.7722 | 3.7722 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 186.5 | uW | tt | 186.5 | 186.5 | met on the schematic |
 | Transistors: five-point DC error after the endpoint line, after the fit | at most 1 |  | mV |  |  |  | not measured |
 | Transistors: largest residue over the flash half range, calibration and check inputs | at most 0.8 |  |  |  |  |  | not measured |
 | Model against transistors on the five DC codes, same coefficients | at most 2 |  | mV |  |  |  | not measured |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 1.4306 | mV | tt, sigma of 30 samples | 1.4306 | 1.4306 | met on the schematic |
-| Flash comparator offset, extracted | at most 8 | 4.3163 | mV | tt, sigma of 30 samples | 4.3163 | 4.3163 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5531 | MHz | slow | 8.5531 | 8.5531 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 74.895 | deg | slow | 74.895 | 74.895 | met on the schematic |
-| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 7.4191 | MHz | slow | 7.4191 | 7.4191 | met on the schematic |
-| Second integrator loop phase margin | at least 55 | 87.097 | deg | slow | 87.097 | 87.097 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 56.708 | deg | fast | 56.708 | 74.895 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 51.127 | deg | fast | 51.127 | 65.888 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98055 | mV | tt, sigma of 30 samples | 0.98055 | 0.98055 | met on the schematic |
+| Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5592 | MHz | slow | 8.5592 | 8.5592 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 75.163 | deg | slow | 75.163 | 75.163 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 6.9587 | MHz | slow | 6.9587 | 6.9587 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 79.787 | deg | slow | 79.787 | 79.787 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.307 | deg | fast | 57.307 | 75.163 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 49.306 | deg | fast | 49.306 | 64.03 | met on the schematic |
 | Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 0.99999 |  | slow | 0.99999 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed conversion control, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed conversion control, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed conversion control | at most 0 |  |  |  |  |  | not measured |
-| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.744 | met on the schematic |
-| Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.039 | mV | fast | 5.7578 | 12.039 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.916 | mV | fast | 3.6013 | 27.916 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 6.972 | ns | fast | 6.972 | 11.149 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.717 | ns | fast | 0.717 | 1.152 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 1.47 | ns | fast | 1.47 | 1.563 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.39 | ns | slow | 242.39 | 246.68 | met on the schematic |
-| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 247.36 | ns | tt | 247.36 | 247.36 | met on the schematic |
-| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 252.59 | ns | tt | 252.59 | 252.59 | met on the schematic |
+| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.787 | met on the schematic |
+| Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.919 | mV | fast | 3.605 | 27.919 | met on the schematic |
+| Loop decisions against the summer input by more than 20 mV, three conversions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.084 | ns | fast | 7.084 | 11.817 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.713 | ns | fast | 0.713 | 0.861 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.38 | ns | slow | 155.38 | 187.97 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.17 | ns | slow | 242.17 | 245.01 | met on the schematic |
+| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.45 | ns | tt | 249.45 | 249.45 | met on the schematic |
+| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 250.52 | ns | tt | 250.52 | 250.52 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 499.5 | ns | tt | 499.5 | 499.5 | met on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Extracted: flash comparator offset, sigma of 30 samples | at most 8 | 6.4838 | mV | tt, sigma of 30 samples | 6.4838 | 6.4838 | met |
+| Extracted: worst ladder tap against its share of VREF, before the first strobe | at most 1 | 0.08035 | mV | slow | 0.026779 | 0.08035 | met |
 
 ## Commands
 
@@ -156,6 +168,12 @@ the timing of commit 163bf97, in 51,048, 50,716 and 51,598 time points, about 26
 loaded like that, against 15 before (81,840 points for the same deck at commit d58dffe) and the
 two minutes budgeted. The converter bench (22 conversions a corner) stays out of CI, and its rows
 are pending; `make converter` runs it at one corner.
+
+In the CI run of commit aa9852c the benches of `signoff/giar.toml` ended, counted from the start
+of its `signoff run`, after: offset (30 samples) 17.8 minutes, loops 19.8, flash (30 samples)
+19.8, start 21.1, timing 23.5, trips 28.2 and convert (tt, slow and fast) 50.2; the planted fault
+took one more minute. `signoff/giar_flash.toml`, run beside it, took 9.4 minutes. The convert
+runs at slow and fast started about 20 minutes into the run, behind the mismatch samples.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
