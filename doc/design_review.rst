@@ -70,8 +70,9 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - Design residue ratio at most 0.72 from the dense sweep; the converter bench converts the
        model's worst-residue input at each corner.
-     - ``make sweep`` (design ratio 0.619); the converter bench (loop_bounded, worst-residue
-       input) is not in CI yet (pending).
+     - ``make sweep`` (design ratio 0.719 on 256001 inputs a corner; an 8001-point sweep had
+       missed the largest residue); the converter bench (loop_bounded, worst-residue input from
+       the same dense sweep) is not in CI yet (pending).
    * - 8
      - Nine evenly spaced calibration inputs reach three codes; with free first taps the system
        is rank deficient and fits the points exactly.

@@ -35,7 +35,7 @@ block.
 | Flash trip points wide at slow (±94, ±188, ±411 mV against ±80, ±165, ±376) | The switches from the x2-side hold plates to VCM were nearly off at ss and -40 C, so the comparators' kickback moved the residue common mode about 10 mV against the references during the decision | 40/0.5 um NMOS switches (about 120 Ohm at slow), PMOS partners removed; slow trip error from 34.5 to 5.8 mV |
 | The first flash bench used a 10 ns strobe in 200 ns cycles and cost 2 to 4.5 CPU minutes per mismatch sample | Trip search and offset search in one deck | Split into the flash bench (one comparator's offset, about 12 s a sample) and the trips bench (whole flash behind the sampler with the macro's timing, once per corner) |
 | Flash comparator offset 8.6 mV sigma on five samples on the realistic bench | 1.2 um2 input devices | 2 um2 input devices, 6.55 mV; the larger gates lowered the sampler gain from 0.951 to 0.936, which leaves the trip points 2 to 3% wide (open) |
-| Ladder taps could not be placed within 2% of the intended thresholds with 68 units | Too coarse a unit | 134 equal units with taps 10, 20 and 46 units from the middle |
+| Ladder taps could not be placed within 2% of the intended thresholds with 68 units | Too coarse a unit | 134 equal units with taps 10, 20 and 46 units from the middle (now one resistor per segment, taps 7, 13 and 49 units of the same string) |
 | The extracted flash comparator found no trip within ±60 mV in any of 30 samples | Unequal routing: 7.2 fF from xa to the tail against 1.2 fF from xb, and 2 fF more on ob than on oa (on the schematic 1 fF on xa moves the trip by 10 mV) | The comparator is routed mirror-symmetric about its centre line, and oa, ob, out and outb cross sides in one channel only; the systematic offset fell from over 60 mV to 1.09 mV |
 | DRC pSD.b (0.31 um) between PMOS fingers 0.6 um apart, and an off-grid via at a standard-cell pin | Separate implant boxes per finger; a pin position of 1.4125 um | One pSD box over each PMOS row; the via at 1.41 um |
 | Trips ran on the schematic comparators although they were drawn | giar_flash was a listed cell, and a listed parent brings its children as schematics | giar_flash is no longer listed; the trips bench includes it, and giar_adc lists it as part of its own schematic |
