@@ -5,17 +5,17 @@ from giar import design, model
 CHECK_INPUTS = (-0.36, -0.18, 0.011, 0.19, 0.37)
 
 
-def calibration_inputs(corner, count=12, candidates=1601):
-    """Inputs spread over the range and over the flash codes that the model gives at a corner.
-
-    The range is cut into equal segments; each segment gives the input whose code has occurred
-    least so far, nearest the segment's centre among those. Check inputs are kept apart.
-    """
-    loop = model.Loop(corner)
+def candidate_grid(candidates=1601):
+    """Inputs over 95% of full scale, kept 5 mV away from every check input."""
     span = 0.95 * design.FULL_SCALE
     grid = np.linspace(-span, span, candidates)
-    grid = grid[np.min(np.abs(grid[:, None] - np.array(CHECK_INPUTS)), axis=1) > 0.005]
-    codes = np.array([model.flash_code(loop.convert(u)[1]) for u in grid])
+    return grid[np.min(np.abs(grid[:, None] - np.array(CHECK_INPUTS)), axis=1) > 0.005]
+
+
+def spread(grid, codes, count):
+    """From each of count equal segments of the range, the input whose code has occurred least so
+    far, nearest the segment's centre among those."""
+    span = 0.95 * design.FULL_SCALE
     edges = np.linspace(-span, span, count + 1)
     counts = np.zeros(8, dtype=int)
     chosen = []
@@ -26,3 +26,11 @@ def calibration_inputs(corner, count=12, candidates=1601):
         counts[codes[best]] += 1
         chosen.append(float(round(grid[best], 6)))
     return chosen
+
+
+def calibration_inputs(corner, count=12, candidates=1601):
+    """Inputs spread over the range and over the flash codes that the model gives at a corner."""
+    loop = model.Loop(corner)
+    grid = candidate_grid(candidates)
+    codes = np.array([model.flash_code(loop.convert(u)[1]) for u in grid])
+    return spread(grid, codes, count)

@@ -147,20 +147,9 @@ def sndr_db(inputs_v, estimates, amplitude=AMPLITUDE):
 
 def calibration_inputs(loop, flash, count=FEW_POINTS, candidates=1601):
     """inputs.calibration_inputs() for any loop and flash."""
-    span = 0.95 * design.FULL_SCALE
-    grid = np.linspace(-span, span, candidates)
-    grid = grid[np.min(np.abs(grid[:, None] - np.array(inputs.CHECK_INPUTS)), axis=1) > 0.005]
+    grid = inputs.candidate_grid(candidates)
     codes = model.flash_codes(loop.convert_many(grid)[1], flash.thresholds)
-    edges = np.linspace(-span, span, count + 1)
-    counts = np.zeros(8, dtype=int)
-    chosen = []
-    for low, high in zip(edges[:-1], edges[1:]):
-        inside = np.flatnonzero((grid >= low) & (grid < high))
-        centre = (low + high) / 2
-        best = min(inside, key=lambda i: (counts[codes[i]], abs(grid[i] - centre)))
-        counts[codes[best]] += 1
-        chosen.append(float(round(grid[best], 6)))
-    return np.array(chosen)
+    return np.array(inputs.spread(grid, codes, count))
 
 
 class Conversions:
