@@ -169,6 +169,17 @@ loaded like that, against 15 before (81,840 points for the same deck at commit d
 two minutes budgeted. The converter bench (22 conversions a corner) stays out of CI, and its rows
 are pending; `make converter` runs it at one corner.
 
+`make converter` at tt on commit aa9852c ran its three chains whole beside other jobs: 22
+conversions in 12,483 ngspice CPU seconds, 567 s each, and 76 minutes of wall time. It read
+dc_error 1.232 mV (limit 1 mV), residue_ratio 0.235 and a peak of x1 after full scale of the other
+sign of 0.364 V per side (0.3 V allowed); its memory test did not run, because both predecessors
+ended in the same decision on transistors, so the bench failed and signoff took no row from it
+(`signoff/pending`).
+
+`make mismatch` ran the flash bench with 200 samples at tt on commit aa9852c: 5.49 mV sigma on the
+extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
+run.
+
 In the CI run of commit aa9852c the benches of `signoff/giar.toml` ended, counted from the start
 of its `signoff run`, after: offset (30 samples) 17.8 minutes, loops 19.8, flash (30 samples)
 19.8, start 21.1, timing 23.5, trips 28.2 and convert (tt, slow and fast) 50.2; the planted fault
