@@ -176,7 +176,7 @@ sign of 0.364 V per side (0.3 V allowed); its memory test did not run, because b
 ended in the same decision on transistors, so the bench failed and signoff took no row from it
 (`signoff/pending`).
 
-`make mismatch` ran the flash bench with 200 samples at tt on commit aa9852c: 5.49 mV sigma on the
+`make mismatch` ran the flash bench with 200 samples at tt on the circuits of commit 3ed462d (unchanged through aa9852c): 5.49 mV sigma on the
 extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
 run.
 
