@@ -25,7 +25,8 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        and v[0] = sgn(b u) is decided after RST falls. The loop model uses the same rule.
      - model test ``test_first_decision_from_reset_follows_the_input``; the converter bench
        (check inputs after full scale of the other sign, peaks of x1 and x2 per side within
-       0.3 V) is written but not in CI yet (pending).
+       0.3 V) is not in CI yet; at tt it read 0.364 V for x1 (``make converter``, commit
+       aa9852c), over the limit (pending).
    * - 2
      - Ladder centred at 0.25 V against a residue held at VCM: thresholds collapse or scale with
        the corner, unseen by the DC rows.
@@ -72,7 +73,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        model's worst-residue input at each corner.
      - ``make sweep`` (design ratio 0.719 on 256001 inputs a corner; an 8001-point sweep had
        missed the largest residue); the converter bench (loop_bounded, worst-residue input from
-       the same dense sweep) is not in CI yet (pending).
+       the same dense sweep) is not in CI yet; at tt it read 0.235 (pending).
    * - 8
      - Nine evenly spaced calibration inputs reach three codes; with free first taps the system
        is rank deficient and fits the points exactly.
@@ -132,7 +133,8 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - Every discharge starts from the DAC flop's own delayed clock; back-to-back conversions.
      - timing bench: polarity to discharge (row discharge_after_polarity); the converter
-       bench's memory check (0.1 mV) is not in CI yet (pending).
+       bench's memory check (0.1 mV) is not in CI yet, and at tt it did not run because both
+       predecessors ended in the same decision (pending).
    * - 16
      - An offset register beside eight fitted levels is the sum of the level columns; codes that
        never occur make every set rank deficient.
