@@ -22,7 +22,8 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        and the error depends on the previous input.
      - serious
      - No decision at the edge that starts cycle 0. The integrators are reset while CLK is high
-       and v[0] = sgn(b u) is decided after RST falls. The loop model uses the same rule.
+       and v[0] = sgn(b u) is decided late in that half cycle, on the reset state. The loop
+       model uses the same rule.
      - model test ``test_first_decision_from_reset_follows_the_input``; the converter bench
        (check inputs after full scale of the other sign, peaks of x1 and x2 per side within
        0.3 V) is not in CI yet; at tt it read 0.364 V for x1 (``make converter``, commit
