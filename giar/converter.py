@@ -11,15 +11,23 @@ FULL = design.FULL_SCALE
 DENSE_POINTS = 256001
 
 
+def last_summer(loop, u):
+    """The model's summer input at the last decision of a conversion of u."""
+    v, _, _, _ = loop.convert(u)
+    x1, x2 = loop.states(u, v, design.N - 1)
+    return loop.b * u / loop.u_ref + loop.a1 * x1 + loop.a2 * x2
+
+
 def memory_pair(corner, calibration):
-    """Two calibration inputs whose last decisions differ in the model, to precede a check input."""
+    """Two calibration inputs whose last decisions differ in the model, each with the largest
+    summer input of its sign there, so that the transistor loop ends them apart too."""
     loop = model.Loop(corner)
-    last = {}
-    for u in calibration:
-        last.setdefault(int(loop.convert(u)[0][-1]), u)
-    if len(last) < 2:
+    summer = {u: last_summer(loop, u) for u in calibration}
+    high = max(calibration, key=lambda u: summer[u])
+    low = min(calibration, key=lambda u: summer[u])
+    if not summer[high] > 0 > summer[low]:
         raise RuntimeError(f"no two calibration inputs end in opposite decisions at {corner}")
-    return last[1], last[-1]
+    return high, low
 
 
 def plan(corner):
