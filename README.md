@@ -174,7 +174,9 @@ conversions in 12,483 ngspice CPU seconds, 567 s each, and 76 minutes of wall ti
 dc_error 1.232 mV (limit 1 mV), residue_ratio 0.235 and a peak of x1 after full scale of the other
 sign of 0.364 V per side (0.3 V allowed); its memory test did not run, because both predecessors
 ended in the same decision on transistors, so the bench failed and signoff took no row from it
-(`signoff/pending`).
+(`signoff/pending`). At slow the same commit read dc_error 2.020 mV, residue_ratio 0.172 and an
+x1 peak of 0.327 V per side (584 s a conversion), and its memory test did not run either. The
+memory test's predecessors are now chosen with the widest model margin at their last decision.
 
 `make mismatch` ran the flash bench with 200 samples at tt on the circuits of commit 3ed462d (unchanged through aa9852c): 5.49 mV sigma on the
 extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
