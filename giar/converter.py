@@ -7,8 +7,6 @@ import numpy as np
 from giar import decode, design, fit, inputs, model, runner
 
 FULL = design.FULL_SCALE
-# the residue peaks within input ranges narrower than 0.1 mV, which coarser sweeps miss
-DENSE_POINTS = 256001
 
 
 def last_summer(loop, u):
@@ -34,7 +32,7 @@ def plan(corner):
     """Three chains; each starts with a settling conversion, which the first two make at full scale."""
     calibration = inputs.calibration_inputs(corner)
     checks = list(inputs.CHECK_INPUTS)
-    worst = float(round(model.dense_sweep(corner, DENSE_POINTS)["worst_input"], 6))
+    worst = float(round(model.dense_sweep(corner, model.DENSE_POINTS)["worst_input"], 6))
     ends_high, ends_low = memory_pair(corner, calibration)
     rest = [u for u in calibration if u not in (ends_high, ends_low)] + [checks[1], checks[3], worst]
     chains = [

@@ -2,6 +2,10 @@ import numpy as np
 
 from giar import design
 
+# The residue peaks in input ranges narrower than 0.1 mV, so an 8001-point sweep can miss the
+# largest residue by more than the transistor guard. 256001 points come within 1% of 512001.
+DENSE_POINTS = 256001
+
 
 class Loop:
     """Second-order CIFF loop with ideal blocks, sampled at the comparator's decisions.

@@ -18,7 +18,8 @@ THERM_MARGIN = 0.02
 SAMPLE_DELAY = 100e-9
 
 # the kit cells that giar_adc places itself; the blocks' own come first with the netlist
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
          "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
@@ -26,8 +27,7 @@ SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(c
 
 
 def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = PDK / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
              f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]

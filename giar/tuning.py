@@ -13,9 +13,7 @@ CALIBRATION_POINTS = 8000
 FEW_POINTS = 12
 
 # flash sizing
-# The residue peaks in input ranges narrower than 0.1 mV, so an 8001-point sweep can miss the
-# largest residue by more than the transistor guard. 256001 points come within 1% of 512001.
-DENSE_POINTS = 256001
+DENSE_POINTS = model.DENSE_POINTS
 SCREEN_POINTS = 8001
 TRANSISTOR_GUARD = 1.1
 RESOLVED = 1.25
