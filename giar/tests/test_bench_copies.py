@@ -1,4 +1,4 @@
-"""The loops bench breaks each loop inside a copy of its integrator; the copies must stay the blocks'."""
+"""The loops and offset benches carry copies of block devices; the copies must stay the blocks'."""
 from pathlib import Path
 
 import pytest
@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def devices(path, subckt):
-    """Instance name -> (model, parameters) of one subcircuit, continuation lines joined."""
+    """Instance name -> (model, parameters) of one subcircuit, or of the top level for None,
+    continuation lines joined."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         line = raw.split(";")[0].strip()
@@ -15,23 +16,24 @@ def devices(path, subckt):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    found, inside = {}, False
+    found, inside = {}, subckt is None
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = words[1] == subckt
         elif words[0].lower() == ".ends":
-            inside = False
+            inside = subckt is None
         elif inside and words[0][0].lower() == "x":
             plain = [w for w in words[1:] if "=" not in w]
             parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             found[words[0].lower()] = (plain[-1], parameters)
     if not found:
-        raise ValueError(f"{path}: no subcircuit {subckt}")
+        raise ValueError(f"{path}: no devices in {subckt or 'the top level'}")
     return found
 
 
 LOOPS = ROOT / "benches/loops.sp"
+OFFSET = ROOT / "benches/offset.sp"
 BLOCK = {name: ROOT / f"circuits/{name}.sp" for name in
          ("giar_int1", "giar_int2", "giar_cmp", "giar_sampler")}
 
@@ -55,6 +57,13 @@ def test_loops_bench_copies_match_the_blocks(bench_subckt, block, names):
     originals = devices(BLOCK[block], block)
     for name in names:
         assert copies[name] == originals[name], f"{bench_subckt}.{name} differs from {block}.{name}"
+
+
+def test_offset_bench_summer_copies_match_the_comparator():
+    copies = devices(OFFSET, None)
+    originals = devices(BLOCK["giar_cmp"], "giar_cmp")
+    for name in ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2"]:
+        assert copies[name] == originals[name], f"offset bench {name} differs from giar_cmp.{name}"
 
 
 @pytest.mark.parametrize("bench_subckt, block", [("open1", "giar_int1"), ("open2", "giar_int2")])
