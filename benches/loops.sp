@@ -136,7 +136,10 @@ xe vdda en vcm hi lo dmp dmn cmi rep open2
 + v(xc.nb)=0.3 v(xc.x1p)=0.45 v(xc.x1n)=0.45 v(xc.xo.o1p)=0.55 v(xc.xo.o1n)=0.55
 + v(xd.nb)=0.3 v(xd.x2p)=0.45 v(xd.x2n)=0.45 v(xd.xo.o1p)=0.55 v(xd.xo.o1n)=0.55
 + v(xe.nb)=0.3 v(xe.x2p)=0.45 v(xe.x2n)=0.45 v(xe.xo.o1p)=0.55 v(xe.xo.o1n)=0.55
-.options method=gear reltol=1e-4
+* 500 iterations for each gmin step against the default 50, because one step needs more than 200 at
+* ff, 1.08 V and -40 C. The transient fallback never settles with the 1 F and 1 kH parts and ends in
+* what looks like a latch.
+.options method=gear reltol=1e-4 itl2=500
 .control
 * at slow the first operating point falls back to a transient one; the second starts from it and converges
 op

@@ -23,15 +23,15 @@ The figures below come from one `make crossed` run started at 2026-12-21 01:24 U
 
 | Figure | Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs |
 |---|---|---|---|---|---|---|
-| gbw1_mhz | gbw_int1 (slow) | at least 6 | 9.34 | no value | 9.70 | 13.27 |
-| pm1_deg | pm_int1 (slow) | at least 55 | 69.0 | no value | 70.3 | 63.0 |
-| gbw2_mhz | gbw_int2 (slow) | at least 6 | 7.71 | no value | 8.05 | 10.98 |
-| pm2_deg | pm_int2 (slow) | at least 55 | 76.0 | no value | 77.4 | 69.2 |
-| dm_pm_min_deg | stable_dm | at least 45 | 69.0 | no value | 70.3 | 63.0 |
-| cm_pm_min_deg | stable_cm | at least 45 | 60.4 | no value | 60.5 | 53.7 |
-| sat_margin_mv | saturation_margin | at least 50 | 64.3 | no value | 96.0 | 82.5 |
-| gain1_db | | | 71.2 | no value | 72.5 | 72.1 |
-| gain2_db | | | 70.0 | no value | 71.6 | 71.1 |
+| gbw1_mhz | gbw_int1 (slow) | at least 6 | 9.34 | 13.74* | 9.70 | 13.27 |
+| pm1_deg | pm_int1 (slow) | at least 55 | 69.0 | 64.7* | 70.3 | 63.0 |
+| gbw2_mhz | gbw_int2 (slow) | at least 6 | 7.71 | 11.52* | 8.05 | 10.98 |
+| pm2_deg | pm_int2 (slow) | at least 55 | 76.0 | 70.5* | 77.4 | 69.2 |
+| dm_pm_min_deg | stable_dm | at least 45 | 69.0 | 64.7* | 70.3 | 63.0 |
+| cm_pm_min_deg | stable_cm | at least 45 | 60.4 | 53.6* | 60.5 | 53.7 |
+| sat_margin_mv | saturation_margin | at least 50 | 64.3 | 87.8* | 96.0 | 82.5 |
+| gain1_db | | | 71.2 | 73.8* | 72.5 | 72.1 |
+| gain2_db | | | 70.0 | 73.0* | 71.6 | 71.1 |
 
 ### Bias start-up (start)
 
@@ -79,7 +79,7 @@ Nominal runs, as for the offset bench. The row flash_offset_sigma is a sigma ove
 
 ## Rows not met
 
-Every row was met at every crossed corner except the seven rows of the loops bench at ff_cold_low, which gave no value. The bench's operating point did not converge at ff, 1.08 V and -40 C (ngspice: dynamic and true gmin stepping and source stepping failed), and the transient start that ngspice falls back on left every OTA in the latched state that the integrators' start-up hold prevents in the macro: virtual grounds at 0.235 V, 0.21 V below VCM, input pair off, outputs near ground. Nodesets on the virtual grounds and the class-AB sink gates did not move it. An earlier run of the same corner at 23:53 UTC, before the summer and R2 were re-chosen, converged and read 13.7 MHz, 63.9 deg, 12.6 MHz, 76.7 deg, 55.5 deg (common mode) and 87.8 mV, all within their limits, and the start bench at ff_cold_low starts the integrators correctly (cm_start 8.1 mV). The loop margins at this corner are therefore unmeasured, not missed, and the case is listed in `signoff/pending`.
+Every row was met at every crossed corner. In that run the seven rows of the loops bench at ff_cold_low gave no value: the bench's operating point did not converge at ff, 1.08 V and -40 C, and the transient start that ngspice falls back on ended in a state with the OTA inputs off that was not a DC solution. One dynamic gmin step there needs more than 200 Newton iterations against the default limit of 50, so the loops bench now sets itl2=500. The figures marked * come from a rerun of the loops bench alone at ff_cold_low with that option (`signoff sim benches/crossed.toml loops --corner ff_cold_low --samples 0`, 2026-12-21 about 05:40 UTC, working tree of commit 0b3014c plus the option). With it, tt, slow and fast read as before in every printed figure (slow to the tenth significant digit).
 
 The closest margins are the trip error at tt_rc_bcs (10.8 mV against 20 mV) and pol_to_den_ns at ss_hot_high (0.704 ns against 0.5 ns).
 

@@ -20,7 +20,8 @@ block.
 | A wider CMFB (split degenerated tail) left 31 to 53 mV of common-mode error and still collapsed at fast | The start overshoot remained | Not used |
 | Tying the virtual grounds to VCM in every reset cut the CMFB phase margin in reset to 42.2 deg at fast | C1 then loads the outputs for common mode | The tie acts during the start-up hold only |
 | A 2 mV shift of one OTA1 input device read 6.1 mV on the offset bench (5.78 mV on an earlier OTA) against the 4.7 mV that 1 + U_ref/VREF gives | The bench measured right after the long reset that starts it from the operating point: the first stage had split by 367 mV in it, and the class-AB sink gates (1 pF, 500 kOhm) came out of it 76 mV apart and settled over microseconds, so the virtual grounds stood 2.8 mV apart instead of 2 | The bench applies a second reset of one half cycle, as in cycle 0, and measures after it: 4.73 mV (`make offset-shift`) |
-| After the loop was re-chosen, the loops bench found no operating point at ff, 1.08 V and -40 C (a crossed corner): gmin and source stepping failed, and the transient start left every OTA with its virtual grounds 0.21 V below VCM and its input pair off | The latch that the integrators' start-up hold prevents in the macro; the bench leaves the hold open, and nodesets on the virtual grounds and the sink gates did not help | Open: listed in `signoff/pending`; the start bench at that corner starts the integrators correctly |
+| After the loop was re-chosen, the loops bench found no operating point at ff, 1.08 V and -40 C (a crossed corner): gmin and source stepping failed, and the transient start left every OTA with its virtual grounds 0.21 V below VCM and its input pair off | Taken first for the latch that the integrators' start-up hold prevents in the macro, but nodesets on the virtual grounds and the sink gates did not help | See the next row |
+| Holding the virtual grounds at VCM for a first operating point and releasing them for a second did not help the loops bench at ff, 1.08 V and -40 C either | It was not a latch. One dynamic gmin step needs more than 200 Newton iterations against the default limit of 50 (itl2), so every stepping method failed, and the transient fallback never settles with the 1 F and 1 kH injection parts (it ended with 0.21 mA flowing out of the VCM source and the OTA gates 22 mV off their nodes across the chokes). Gmin stepping starts each operating point from zero, so a held first solution is not carried into the second | itl2=500 in the loops bench, after which the seven rows are measured and met at that corner and read as before at tt, slow and fast |
 
 ## Loop comparator, sampler and flash
 
