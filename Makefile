@@ -34,7 +34,7 @@ test: cosim layout unit rtl-test
 sim: cosim layout
 	signoff sim $(CONFIG) convert --corner tt
 
-# the converter bench at one corner (22 transistor conversions in three chains, about 1.5 hours)
+# the converter bench at one corner (39 transistor conversions in eight chains, about 50 minutes on 8 cores)
 CORNER ?= tt
 converter: cosim layout
 	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)

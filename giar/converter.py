@@ -29,24 +29,26 @@ def memory_pair(corner, calibration):
 
 
 def plan(corner):
-    """Three chains; each starts with a settling conversion, which the first two make at full scale."""
+    """Eight chains, one worker each; every chain starts with a settling conversion, which the
+    first two make at full scale. Chains 2 and 3 hold the memory pair: the same check input after
+    predecessors that end in opposite decisions."""
     calibration = inputs.calibration_inputs(corner)
     checks = list(inputs.CHECK_INPUTS)
     worst = float(round(model.dense_sweep(corner, model.DENSE_POINTS)["worst_input"], 6))
     ends_high, ends_low = memory_pair(corner, calibration)
     rest = [u for u in calibration if u not in (ends_high, ends_low)] + [checks[1], checks[3], worst]
-    chains = [
-        [FULL, checks[0]] + rest[0:5],
-        [-FULL, checks[4]] + rest[5:10],
-        [0.0, ends_high, checks[2], ends_low, checks[2]] + rest[10:],
-    ]
+    heads = [[FULL, checks[0]], [-FULL, checks[4]], [0.0, ends_high, checks[2]],
+             [0.0, ends_low, checks[2]], [0.0], [0.0], [0.0], [0.0]]
+    chains = [list(head) for head in heads]
+    for u in rest:
+        min(chains, key=len).append(u)
     return chains, calibration, checks, worst
 
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     chains, calibration, checks, worst = plan(corner)
-    results = runner.run_chains(chains, workers=3)
+    results = runner.run_chains(chains, workers=len(chains))
 
     # the first conversion of each chain only settles
     converted = [c for chain in results for c in chain[1:]]
@@ -63,7 +65,8 @@ def main():
     estimates = [decode.decode(first(u)["bits"], first(u)["code"], taps, levels) for u in checks]
     errors = fit.endpoint_error(checks, estimates)
     for u, estimate in zip(checks, estimates):
-        print(f"check {u:+.4f} V: code {first(u)['code']}, estimate {estimate:+.6f} V")
+        print(f"check {u:+.4f} V: code {first(u)['code']}, x2 {first(u)['x2_hold']:+.4f} V, "
+              f"estimate {estimate:+.6f} V, error {1e3 * (estimate - u):+.4f} mV")
     print(f"fit_condition = {coefficients['condition']:.4g}")
     print(f"dc_error_mv = {1e3 * np.max(np.abs(errors)):.4f}")
 
@@ -78,15 +81,18 @@ def main():
             peaks[node] = max(peaks.get(node, 0.0), value)
     for node, value in sorted(peaks.items()):
         print(f"peak_{node}_v = {value:.4f}")
+    for u in (checks[0], checks[4]):
+        for node, when in sorted(first(u)["peak_times"].items()):
+            print(f"check {u:+.4f} V: peak of {node} {first(u)['peaks'][node]:.4f} V at "
+                  f"{1e9 * when:.1f} ns after cycle 0 starts")
     print(f"peak_v = {max(peaks.values()):.4f}")
 
     # the same input after predecessors that end in opposite decisions
-    chain = results[2]
-    lasts = (chain[1]["bits"][-1], chain[3]["bits"][-1])
+    lasts = (results[2][1]["bits"][-1], results[3][1]["bits"][-1])
     if lasts[0] == lasts[1]:
         print(f"memory: both predecessors ended in {lasts[0]:+.0f}; the test did not run", file=sys.stderr)
         return 1
-    pair = [decode.decode(chain[i]["bits"], chain[i]["code"], taps, levels) for i in (2, 4)]
+    pair = [decode.decode(results[i][2]["bits"], results[i][2]["code"], taps, levels) for i in (2, 3)]
     print(f"memory_mv = {1e3 * abs(pair[0] - pair[1]):.4f}")
 
     # flash code against the bin of the residue held at the same instant

@@ -47,9 +47,18 @@ def write_records(path, records):
 
 
 def tap_basis():
-    """Columns added to the design taps: a constant and a slope in the tap index."""
+    """Columns added to the design taps: a constant, a slope and a curvature in the tap index.
+
+    Without the curvature the transistor loop at tt left 0.68 mV rms on its calibration inputs and
+    1 mV on the check inputs.
+    """
     n = np.arange(design.N)
-    return np.stack([np.ones(design.N), (n - (design.N - 1) / 2) / design.N], axis=1)
+    x = (n - (design.N - 1) / 2) / design.N
+    return np.stack([np.ones(design.N), x, x ** 2], axis=1)
+
+
+# tap columns, the level scale and the offset
+FREE = tap_basis().shape[1] + 2
 
 
 def columns(records, base_levels, corrected_codes):
@@ -91,7 +100,7 @@ def fit(records, taps=None, levels=None, corrections=True):
     if corrections:
         counts = np.bincount(codes, minlength=8)
         for code in np.argsort(-counts, kind="stable"):
-            if counts[code] < POINTS_PER_CODE or 3 * (5 + len(corrected)) > points:
+            if counts[code] < POINTS_PER_CODE or 3 * (FREE + 1 + len(corrected)) > points:
                 break
             trial = corrected + [int(code)]
             if len(trial) >= len(set(codes.tolist())) - 1:
@@ -106,10 +115,11 @@ def fit(records, taps=None, levels=None, corrections=True):
     condition = check_system(matrix, points)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
 
-    new_taps = taps + tap_basis() @ solution[:2]
-    new_levels = solution[2] * levels + solution[3]
+    shape = tap_basis().shape[1]
+    new_taps = taps + tap_basis() @ solution[:shape]
+    new_levels = solution[shape] * levels + solution[shape + 1]
     for index, code in enumerate(corrected):
-        new_levels[code] += solution[4 + index]
+        new_levels[code] += solution[FREE + index]
     new_taps, new_levels = decode.quantize(new_taps, new_levels)
     return {"taps": new_taps, "levels": new_levels, "condition": condition,
             "parameters": matrix.shape[1], "corrected_codes": corrected}

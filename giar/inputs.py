@@ -3,6 +3,9 @@ import numpy as np
 from giar import design, model
 
 CHECK_INPUTS = (-0.36, -0.18, 0.011, 0.19, 0.37)
+# With the fit's five parameters, 15 calibration inputs (the least it accepts) left the ideal loop
+# 2.4 mV off at a slow-corner check input; 20 and more stay within 0.25 mV at every corner.
+CALIBRATION_COUNT = 24
 
 
 def candidate_grid(candidates=1601):
@@ -28,7 +31,7 @@ def spread(grid, codes, count):
     return chosen
 
 
-def calibration_inputs(corner, count=12, candidates=1601):
+def calibration_inputs(corner, count=CALIBRATION_COUNT, candidates=1601):
     """Inputs spread over the range and over the flash codes that the model gives at a corner."""
     loop = model.Loop(corner)
     grid = candidate_grid(candidates)

@@ -23,7 +23,8 @@ STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
          "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
-         "v(xdut.strobe)", "v(xdut.decision)", "v(xdut.xcmp.yp)", "v(xdut.xcmp.yn)"]
+         "v(xdut.strobe)", "v(xdut.decision)", "v(xdut.xcmp.yp)", "v(xdut.xcmp.yn)",
+         "v(xdut.rst)", "v(xdut.vgp)", "v(xdut.vgn)"]
 
 
 def spiceinit(folder):
@@ -124,12 +125,16 @@ def conversions(data, inputs):
         x2 = waves.at(time, data["v(xdut.x2p)"] - data["v(xdut.x2n)"], end - 0.5e-9)
         span = (time >= start) & (time <= end)
         vcm = data["v(vcm)"][span]
-        peaks = {node: float(np.max(np.abs(data[f"v(xdut.{node})"][span] - vcm)))
-                 for node in ("x1p", "x1n", "x2p", "x2n")}
+        peaks, peak_times = {}, {}
+        for node in ("x1p", "x1n", "x2p", "x2n"):
+            excursion = np.abs(data[f"v(xdut.{node})"][span] - vcm)
+            peaks[node] = float(np.max(excursion))
+            peak_times[node] = float(time[span][np.argmax(excursion)] - start)
         wrong, _ = waves.wrong_decisions(time, data["v(xdut.strobe)"], summer,
                                          data["v(xdut.decision)"], half, after=start, before=end)
         results.append({"input": u, "bits": np.where(bits, 1.0, -1.0), "code": code,
-                        "valid": valid, "x2_hold": float(x2), "peaks": peaks, "wrong": wrong})
+                        "valid": valid, "x2_hold": float(x2), "peaks": peaks, "peak_times": peak_times,
+                        "wrong": wrong})
     return results
 
 

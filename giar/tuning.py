@@ -10,7 +10,7 @@ AMPLITUDE = 0.5 * design.FULL_SCALE
 SINE_POINTS = 4000
 CALIBRATION_POINTS = 8000
 # the transistor benches calibrate on twelve inputs
-FEW_POINTS = 12
+FEW_POINTS = inputs.CALIBRATION_COUNT
 
 # flash sizing
 DENSE_POINTS = model.DENSE_POINTS
@@ -198,10 +198,11 @@ def reduced_fit(records, taps, levels):
     matrix = fit.columns(records, levels, result["corrected_codes"])
     target = np.array([u - np.dot(taps, v) for u, v, _ in records])
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    new_taps = taps + fit.tap_basis() @ solution[:2]
-    new_levels = solution[2] * levels + solution[3]
+    shape = fit.tap_basis().shape[1]
+    new_taps = taps + fit.tap_basis() @ solution[:shape]
+    new_levels = solution[shape] * levels + solution[shape + 1]
     for index, code in enumerate(result["corrected_codes"]):
-        new_levels[code] += solution[4 + index]
+        new_levels[code] += solution[fit.FREE + index]
     return new_taps, new_levels
 
 

@@ -15,20 +15,21 @@ def records_from(corner, us, taps, levels):
     return records
 
 
-def shifted(c0, c1, scale, offset):
+def shifted(c0, c1, scale, offset, c2=0.0):
     taps, levels = design.design_coefficients()
-    return taps + fit.tap_basis() @ np.array([c0, c1]), scale * levels + offset
+    return taps + fit.tap_basis() @ np.array([c0, c1, c2]), scale * levels + offset
 
 
 def test_known_coefficients_recovered():
-    true_taps, true_levels = shifted(2e-5, -3e-4, 1.3, 4e-4)
-    records = records_from("tt", inputs.calibration_inputs("tt"), true_taps, true_levels)
+    true_taps, true_levels = shifted(2e-5, -3e-4, 1.3, 4e-4, 5e-4)
+    records = records_from("tt", inputs.calibration_inputs("tt", count=3 * fit.FREE), true_taps,
+                           true_levels)
     result = fit.fit(records)
     lsb = 2 * design.FULL_SCALE / 2 ** 16
     assert np.max(np.abs(result["taps"] - true_taps)) <= lsb
     codes = sorted({r[2] for r in records})
     assert np.max(np.abs(result["levels"][codes] - true_levels[codes])) <= lsb
-    assert result["parameters"] == 4
+    assert result["parameters"] == fit.FREE == 5
 
 
 def test_outer_codes_never_occurring_is_accepted():
@@ -60,7 +61,7 @@ def test_parameter_cap():
     records = records_from("tt", inputs.calibration_inputs("tt", count=9), *shifted(0, 0, 1, 0))
     with pytest.raises(fit.FitError, match="a third"):
         fit.fit(records)
-    assert fit.fit(records + records[:3])["parameters"] * 3 <= 12
+    assert fit.fit(records + records[:6])["parameters"] * 3 <= 15
 
 
 def test_corrections_stay_within_the_cap():
