@@ -21,11 +21,14 @@ rtl-test:
 
 # what CI runs; the pending list is printed whatever the verdict
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# the configurations run side by side; each log is printed whole once both have ended
+# The configurations run side by side and share the cores, six for the macro and two for the
+# flash, because each would otherwise take every core; each log is printed whole once both have
+# ended.
 test: cosim layout unit rtl-test
 	@mkdir -p build
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & done; wait; \
+	case $$name in giar) cores=6;; *) cores=2;; esac; \
+	( signoff run $$config -j $$cores > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & done; wait; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
