@@ -1,6 +1,6 @@
 .subckt giar_int1 vdda vssa en vcm rst inp inn vgp vgn x1p x1n
 xbias vdda vssa en nb giar_bias
-xota vdda vssa nb vcm vgn vgp x1p x1n cm cm giar_ota
+xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota
 
 * input resistors and integrating capacitors
 xrip inp vgp vssa rppd w=1u l=429.2u          ; 111 kohm sets u_ref with c_d

@@ -1,4 +1,4 @@
-.subckt giar_ota vdda vssa nb vcm ip in op on cms cmg
+.subckt giar_ota vdda vssa nb vcm ip in op on cms cmg clr clrb
 * unit counts and compensation, set per instance
 + nt=10 nf=3 nc=2 ns=8 n5=4 cw=38.7u rl=15.2u
 
@@ -34,11 +34,20 @@ xm8 on g8 vssa vssa sg13_lv_nmos w={ns*4u} l=2u ng={ns} ; matched to m7
 
 * class ab sink
 * the sink gates follow the first stage through a capacitor, so the output can sink the dac
-* pulse well above its bias; the resistors hold them at nb for anything slower than 1 us
+* pulse well above its bias; the resistors hold them at nb for anything slower than 1 us. They keep
+* a share of the last conversion's output level for microseconds, which the 250 ns reset alone
+* left on the integrating capacitors, so the reset also equalizes them.
 xca7 o1n g7 cap_cmim w=25.78u l=25.78u        ; 1 pf, about half the swing of o1n reaches the sink gate
 xca8 o1p g8 cap_cmim w=25.78u l=25.78u        ; matched to ca7
 xrb7 nb g7 vssa rppd w=1u l=1934u             ; 500 kohm, a faster return leaves more error at the cycle end
 xrb8 nb g8 vssa rppd w=1u l=1934u             ; matched to rb7
+xclr g7 clr g8 vssa sg13_lv_nmos w=2u l=0.13u  ; equalizes the sink gates in reset, about 5 ns on their 1.6 pf
+
+* first-stage outputs equalized in reset
+* with the output and input pairs shorted the first stage has no feedback, and o1 moves over
+* microseconds on the miller capacitors, so it too would carry the last conversion's level
+xclron o1n clr o1p vssa sg13_lv_nmos w=2u l=0.13u  ; o1 sits one pmos vsg below the supply, so a pair conducts at every corner
+xclrop o1n clrb o1p vdda sg13_lv_pmos w=2u l=0.13u ; as xclron
 
 * miller compensation with nulling resistor
 xccp op zp cap_cmim w={cw} l={cw}             ; sets gbw with the pair gm
