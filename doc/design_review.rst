@@ -252,3 +252,18 @@ Its findings and their cover:
      - The loops bench copies every passive device for device, the summer branches and the
        sampler's hold capacitors included.
      - ``giar/tests/test_bench_copies.py`` holds each copy to its block's instance.
+   * - M6
+     - Each integrator left the cycle-0 reset holding about 1.7% of the previous conversion's
+       final output (make converter at tt on commit 0b3014c), a memory of 1.2 mV between two
+       conversions of the same input.
+     - serious
+     - The reset equalizes each OTA's class-AB sink gates and first-stage outputs as well as
+       its input and output pairs.
+     - converter bench at tt on commit e1759ef: residue after reset within 0.02% of the
+       previous output, memory figure 0.000 mV. Slow and fast not yet run.
+   * - M7
+     - x1 peaks at 0.35 V per side against the 0.3 V of the plan, in every DAC discharge, where
+       the virtual grounds jump by 0.15 to 0.2 V before the OTA responds.
+     - moderate
+     - None yet; a slower discharge trades against the charge left on C_D.
+     - converter bench (peak_x1p_v, peak_x1n_v); listed in ``signoff/pending``.

@@ -81,7 +81,7 @@ after) and 499.5 ns (THERM after) at slow and fast.
 | `make test` | What CI runs: builds the d_cosim module and the flash layout, runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` (`giar.toml` and `giar_flash.toml`), and prints `signoff/pending` |
 | `make layout` | Draws the flash comparator and its ladder into `build/gds` with `layout/giar_flash.py` |
 | `make sweep` | Dense residue sweep of the loop model at every corner and the search for the loop coefficients (recorded below); `ARGS=--recorded` judges the recorded choice alone |
-| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 22 back-to-back transistor conversions in three chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time |
+| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 39 back-to-back transistor conversions in eight chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time |
 | `make crossed` | Each block's shortest bench at the crossed corners of `benches/crossed.toml`; results in `doc/crossed_corners.md` |
 | `make mismatch` | The offset and flash benches with 200 mismatch samples each |
 | `make offset-shift` | The offset bench on a copy of the OTA with 2 mV in series with one input gate, and without it |
@@ -164,19 +164,42 @@ set from 50 to 120 ns after each cycle-0 rise, make ngspice take those edges in 
 The convert bench (three conversions and the start-up, 98 us) ran whole at tt, slow and fast on
 the timing of commit 163bf97, in 51,048, 50,716 and 51,598 time points, about 260 a cycle, and
 26.2, 26.8 and 26.4 CPU minutes, three runs side by side with five to seven other ngspice jobs on
-8 cores. One transistor conversion of the whole macro therefore costs about 8.7 CPU minutes
-loaded like that, against 15 before (81,840 points for the same deck at commit d58dffe) and the
-two minutes budgeted. The converter bench (22 conversions a corner) stays out of CI, and its rows
-are pending; `make converter` runs it at one corner.
+8 cores. One transistor conversion of the whole macro therefore costs 9 to 10 CPU minutes, against
+15 before (81,840 points for the same deck at commit d58dffe) and the two minutes first budgeted.
+A 12 us copy of the tt deck (23 cycles) spent 204 of its 231 seconds loading the matrix, 8.2 ms
+for each of 24,859 Newton iterations over 722 compact-model instances, 657 of them PSP
+transistors. The KLU solver, a run without the time-step grid and a larger charge tolerance
+gained at most a fifth or stopped a run (`doc/failures.md`), so the target of 3 CPU minutes a
+conversion is missed. The converter bench (39 conversions a corner) therefore stays out of CI,
+its rows are pending, and `make converter` runs it at one corner.
 
-`make converter` at tt on commit aa9852c ran its three chains whole beside other jobs: 22
-conversions in 12,483 ngspice CPU seconds, 567 s each, and 76 minutes of wall time. It read
-dc_error 1.232 mV (limit 1 mV), residue_ratio 0.235 and a peak of x1 after full scale of the other
-sign of 0.364 V per side (0.3 V allowed); its memory test did not run, because both predecessors
-ended in the same decision on transistors, so the bench failed and signoff took no row from it
-(`signoff/pending`). At slow the same commit read dc_error 2.020 mV, residue_ratio 0.172 and an
-x1 peak of 0.327 V per side (584 s a conversion), and its memory test did not run either. The
-memory test's predecessors are now chosen with the widest model margin at their last decision.
+## Converter bench
+
+The converter bench runs back-to-back conversions in eight chains, one ngspice run each, with a
+settling conversion at the head of every chain. It fits the taps and levels on 24 calibration
+inputs with a constant, a slope and a curvature in the tap index, a level scale, an offset and,
+where a code has enough points, its own level correction. It then reads the five check inputs
+after the endpoint line (dc_error), the largest residue over every input (loop_bounded), the
+peak of each integrator output per side in the checks that follow full scale of the other sign,
+and the memory figure, the difference between two conversions of the same check input after
+predecessors that end in opposite decisions.
+
+| Run | Conversions | CPU s each | dc_error (mV) | Memory (mV) | residue_ratio | x1 peak per side (V) | Verdict of the command |
+|---|---|---|---|---|---|---|---|
+| tt, commit aa9852c, three chains, 12 calibration inputs | 22 | 567 | 1.232 | not run | 0.235 | 0.364 | exit 1, memory pair ended alike |
+| slow, commit aa9852c, as above | 22 | 584 | 2.020 | not run | 0.172 | 0.327 | exit 1, as above |
+| tt, commit 0b3014c, five chains, 12 calibration inputs | 24 | 587 | 1.029 | 1.221 | 0.235 | 0.364 | exit 1, no model_gap_mv |
+| tt, commit 9924cd4, curvature fit, 24 calibration inputs | 39 | not printed | 0.644 | 0.049 | 0.251 | 0.364 | chain 0 stopped at 161.077 us; figures from the other 38 conversions |
+| tt, commit e1759ef, OTAs cleared in reset | 39 | 587 | 0.105 | 0.000 | 0.211 | 0.352 | exit 1, no model_gap_mv |
+
+The runs on 0b3014c and later were made on 2026-12-21 with eight ngspice runs side by side on
+8 cores. Two faults were found in them. The fit without a curvature term left 0.68 mV rms on its
+calibration inputs. And each integrator left the cycle-0 reset holding about 1.7% of the previous
+conversion's final output, because the OTA's class-AB sink gates and first-stage outputs keep
+that level for microseconds while its input and output pairs are shorted; the reset now
+equalizes both, and the residue after reset fell to 0.02% of the previous output. The x1 peak
+per side stays above 0.3 V: x1 follows the virtual grounds in every DAC discharge, by 0.15 to
+0.2 V per side, before the OTA responds. Slow and fast have not been run on the present circuits.
 
 `make mismatch` ran the flash bench with 200 samples at tt on the circuits of commit 3ed462d (unchanged through aa9852c): 5.49 mV sigma on the
 extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
