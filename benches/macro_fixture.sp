@@ -47,6 +47,16 @@ vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 5
 + 116.5n 0 117n 0 117.5n 0 118n 0 118.5n 0 119n 0 119.5n 0 120n 0 32u 0)
 + r=0 td=1.00005u
 rgrid0 grid0 0 1k
+* A third grid covers the EN rise and the control logic's reset release, where the enable buffers,
+* the bias cells and the OTAs held in reset all start; without it the tt convert deck once stopped
+* with a time step too small 1.1 ns after EN rose.
+vgriden griden 0 pwl(0 0 250n 0 250.1n 0 250.2n 0 250.3n 0 250.4n 0 250.5n 0 250.6n 0 250.7n 0
++ 250.8n 0 250.9n 0 251n 0 251.1n 0 251.2n 0 251.3n 0 251.4n 0 251.5n 0 251.6n 0 251.7n 0 251.8n 0
++ 251.9n 0 252n 0 252.25n 0 252.5n 0 252.75n 0 253n 0 253.25n 0 253.5n 0 253.75n 0 254n 0 254.25n 0
++ 254.5n 0 254.75n 0 255n 0 255.25n 0 255.5n 0 255.75n 0 256n 0 260n 0 270n 0 280n 0 290n 0 300n 0
++ 300.2n 0 300.4n 0 300.6n 0 300.8n 0 301n 0 301.2n 0 301.4n 0 301.6n 0 301.8n 0 302n 0 303n 0
++ 304n 0 1u 0)
+rgriden griden 0 1k
 
 .include circuits/giar_flash.sp
 .include circuits/giar_adc.sp

@@ -91,6 +91,7 @@ block.
 | Bench-side kit buffers at the d_cosim inputs cost 48 PSP devices in every macro run | The wrapper modelled the control logic's pins with cells outside the IP | The bridges read the macro's outputs directly, with 5 fF pin loads |
 | With the grid a conversion took about 15 CPU minutes, 418 time points a cycle: 56 in the first ns after each clock edge and 90 more within 9 ns of them | The grid's 46 breakpoints a cycle, and two chains of delay cells (six for the DAC flop clock, two for the strobe clock) that spread each group of edges over 3 to 4 ns | The cycle timing of the next sequencing rows, a grid of 22 points a cycle (every 0.2 ns in the first ns after each edge, every 0.5 ns to 3 ns after a rise and 4 ns after a fall), and the ladder as one resistor per segment. A 17 us copy of the tt convert deck (33 cycles, run side by side with seven other jobs) went from 13,988 accepted time points and 57,133 Newton iterations to 10,392 and 38,304 with the new timing and the 0.1 ns grid, and to 9,005 and 34,229 with the 0.2 ns grid; every BIT of the three runs agreed. The convert bench then ran whole at tt, slow and fast (51,048, 50,716 and 51,598 time points for 98 us, 26.2, 26.8 and 26.4 CPU minutes side by side with seven other jobs), against 45 CPU minutes for 81,840 points before: about 8.7 CPU minutes a conversion, still far from the three that would put the converter bench in CI (open) |
 | A larger largest step (tmax 25 ns) stopped the 17 us copy at 64 ns, during the supply ramp; tmax 15 ns ran but saved only 4% of the time points and 2% of the iterations | Latches settling on the ramp in long steps; between clock edges the steps are few anyway | tmax stays at 10 ns |
+| The CI run of commit 047833e stopped the tt convert deck with a time step too small at 252.13 ns, 1.1 ns after EN rose, with no node named; a 1.2 us copy of the deck stopped at the same point, and copies at slow and fast ran | The EN rise, where the enable buffers and the bias cells start while the OTAs sit in their start-up reset, had no grid, so ngspice took it in long steps | A third grid in `benches/macro_fixture.sp`, every 0.1 ns for 2 ns after EN rises, every 0.25 ns to 6 ns, and every 0.2 ns for 2 ns after the control logic's reset is released; the 1.2 us tt copy and the timing bench at tt then ran |
 | Three more attempts on the 3-minute target, each on a 12 us copy of the tt convert deck (23 cycles after the supply ramp), side by side with other jobs: the KLU solver; no grid; chgtol raised from 1e-14 to 1e-13 and to 1e-12 | `rusage` of the reference copy: 24,859 Newton iterations in 7,155 time points (247 accepted points a cycle, 173 of them within 4 ns of a clock edge), and 204 of its 231 analysis seconds in loading the matrix, 8.2 ms an iteration for 722 compact-model instances (657 of them PSP transistors); factoring took 13 s. KLU cut factoring to 9 s and the run by 4%. Without the grid the run took 4,602 accepted points but rejected 1,011 and needed 27,107 iterations, 13% more time. A diagnostic copy without the seven extracted flash comparators (246 instances) cut the load time by a quarter. chgtol 1e-13 cut the iterations by 22% and ran the whole tt deck (3.64 mV error, no wrong decision), but stopped the slow deck with a time step too small at 102 ns, during the supply ramp; chgtol 1e-12 changed 8 of 23 decisions at tt | None adopted. The time goes into evaluating the PSP transistors about 1,000 times a cycle, so 3 CPU minutes a conversion needs about a third of the Newton iterations of the present sequencing. The target stays missed at about 8.7 CPU minutes a conversion, and the converter bench stays outside CI |
 | `make converter` at tt on commit a8caecc (before the new cycle timing) failed: chain 0 stopped with a time step too small at 224.50 us, 2 ns after a CLK rise (trouble at node xdut.xint1.nb), 1.15 us before its end, and the runner refused the chain; chains 1 and 2 ran whole (225.65 and 257.65 us). The first attempt had already failed on an unexpanded `$ROOT` | The 0.1 ns grid of that commit did not cover every switching edge; with one conversion lost, eleven calibration points could not carry the fit's four parameters | Rerun on the new timing (next row) |
 | `make converter` at tt on commit aa9852c ran all three chains whole (22 conversions, 567 CPU s each beside other jobs) but exited 1: both predecessors of the memory test ended in +1 | The memory pair is chosen from calibration inputs whose last decisions differ in the model, and the transistor loop ended both the same way | The pair is now the calibration inputs with the largest model summer input of each sign at the last decision (0.83 and -0.97 at tt); not rerun on transistors yet. The run read dc_error 1.232 mV (limit 1), residue_ratio 0.235 and an x1 peak of 0.364 V per side after full scale (limit 0.3 V), which stand in `signoff/pending` |
