@@ -23,33 +23,32 @@ only calibration.
 
 ## Results
 
-The tables are signoff's spec tables from the CI run of commit aa9852c (`.ci/run` on a clean
-clone with an empty HOME, 8 cores, 52 minutes, beside four other ngspice jobs): `SIGNOFF OPEN` for
+The tables are signoff's spec tables from the CI run of commit a803c7d (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, nothing else running, 45.6 minutes): `SIGNOFF OPEN` for
 `signoff/giar.toml` and `SIGNOFF PASS` for `signoff/giar_flash.toml`. The flash comparator and
 ladder are simulated from their extracted layouts in both, every other block from its schematic
 with estimated wire loads; signoff labels a bench with any schematic block "on the schematic".
 Rows that are not measured or not met are listed with their reasons in `signoff/pending`. The
-rows for BIT and THERM around their sampling edges were judged at tt in that run and hold at every
-corner since; its convert runs read 249.1 and 249.6 ns (BIT before), 250.8 and 250.3 ns (BIT
-after) and 499.5 ns (THERM after) at slow and fast.
+converter bench's rows (dc_error, loop_bounded) come from `make converter` outside CI; see
+Converter bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Model SNDR at -6 dBFS, after the coefficient fit | at least 68 |  | dB |  |  |  | not measured |
 | Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 3.7722 | mV | tt | 3.7722 | 3.7722 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 186.5 | uW | tt | 186.5 | 186.5 | met on the schematic |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 3.8858 | mV | tt | 3.8858 | 3.8858 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 186.46 | uW | tt | 186.46 | 186.46 | met on the schematic |
 | Transistors: five-point DC error after the endpoint line, after the fit | at most 1 |  | mV |  |  |  | not measured |
 | Transistors: largest residue over the flash half range, calibration and check inputs | at most 0.8 |  |  |  |  |  | not measured |
 | Model against transistors on the five DC codes, same coefficients | at most 2 |  | mV |  |  |  | not measured |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98055 | mV | tt, sigma of 30 samples | 0.98055 | 0.98055 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.95563 | mV | tt, sigma of 30 samples | 0.95563 | 0.95563 | met on the schematic |
 | Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5592 | MHz | slow | 8.5592 | 8.5592 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 75.163 | deg | slow | 75.163 | 75.163 | met on the schematic |
-| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 6.9587 | MHz | slow | 6.9587 | 6.9587 | met on the schematic |
-| Second integrator loop phase margin | at least 55 | 79.787 | deg | slow | 79.787 | 79.787 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.307 | deg | fast | 57.307 | 75.163 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 49.306 | deg | fast | 49.306 | 64.03 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5533 | MHz | slow | 8.5533 | 8.5533 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 75.1 | deg | slow | 75.1 | 75.1 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 6.9539 | MHz | slow | 6.9539 | 6.9539 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 79.683 | deg | slow | 79.683 | 79.683 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.228 | deg | fast | 57.228 | 75.1 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 49.271 | deg | fast | 49.271 | 64.005 | met on the schematic |
 | Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 0.99999 |  | slow | 0.99999 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -58,14 +57,14 @@ after) and 499.5 ns (THERM after) at slow and fast.
 | Routing and DRC violations of the routed conversion control | at most 0 |  |  |  |  |  | not measured |
 | Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.787 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.919 | mV | fast | 3.605 | 27.919 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.87 | mV | fast | 3.5738 | 27.87 | met on the schematic |
 | Loop decisions against the summer input by more than 20 mV, three conversions | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.084 | ns | fast | 7.084 | 11.817 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.713 | ns | fast | 0.713 | 0.861 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.38 | ns | slow | 155.38 | 187.97 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 242.17 | ns | slow | 242.17 | 245.01 | met on the schematic |
-| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.45 | ns | tt | 249.45 | 249.45 | met on the schematic |
-| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 250.52 | ns | tt | 250.52 | 250.52 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.087 | ns | fast | 7.087 | 11.809 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.638 | ns | tt | 0.638 | 1.136 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.41 | ns | slow | 155.41 | 187.97 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.88 | ns | slow | 240.88 | 244.99 | met on the schematic |
+| BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.11 | ns | slow | 249.11 | 249.65 | met on the schematic |
+| BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 250.34 | ns | fast | 250.34 | 250.85 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 499.5 | ns | tt | 499.5 | 499.5 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -205,11 +204,13 @@ per side stays above 0.3 V: x1 follows the virtual grounds in every DAC discharg
 extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
 run.
 
-In the CI run of commit aa9852c the benches of `signoff/giar.toml` ended, counted from the start
-of its `signoff run`, after: offset (30 samples) 17.8 minutes, loops 19.8, flash (30 samples)
-19.8, start 21.1, timing 23.5, trips 28.2 and convert (tt, slow and fast) 50.2; the planted fault
-took one more minute. `signoff/giar_flash.toml`, run beside it, took 9.4 minutes. The convert
-runs at slow and fast started about 20 minutes into the run, behind the mismatch samples.
+In the CI run of commit a803c7d the benches of `signoff/giar.toml`, on seven cores, ended,
+counted from the start of its `signoff run`, after: offset (30 samples) 10.1 minutes, flash (30
+samples) 12.7, loops 13.5, start 13.7, timing 16.0, trips 19.2 and convert (tt, slow and fast)
+43.2; the planted fault took 1.3 minutes more. `signoff/giar_flash.toml`, beside it on one core,
+took 24.2 minutes. The whole CI run took 45.6 minutes, 34 s over the 45 allowed. The convert runs
+at slow and fast, about 30 CPU minutes each, started about 14 minutes in, behind the benches
+at tt and their mismatch samples.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
