@@ -154,9 +154,9 @@ cannot happen. Every cycle has two short groups of edges, the strobe within abou
 rise and the DAC flop and discharge enable within about 2 ns of the fall, and no flop or latch
 follows an rc delay. The cycle-0 decision, strobed about 85 ns into cycle 0 while both
 integrators are in reset, is the only latch edge in between, once per conversion. The grid is a
-source that drives nothing; its breakpoints, 22 a cycle after the two edge groups and a second
-set from 50 to 120 ns after each cycle-0 rise, make ngspice take those edges in steps of 20 to
-200 ps. `doc/failures.md` records the runs behind this.
+source that drives nothing; its breakpoints, 22 a cycle after the two edge groups, a second set
+from 50 to 120 ns after each cycle-0 rise and a third around the EN rise and the control logic's
+reset release, make ngspice take those edges in steps of 20 to 200 ps. `doc/failures.md` records the runs behind this.
 
 ## Simulation time
 
