@@ -37,9 +37,8 @@ def plan(corner):
     worst = float(round(model.dense_sweep(corner, model.DENSE_POINTS)["worst_input"], 6))
     ends_high, ends_low = memory_pair(corner, calibration)
     rest = [u for u in calibration if u not in (ends_high, ends_low)] + [checks[1], checks[3], worst]
-    heads = [[FULL, checks[0]], [-FULL, checks[4]], [0.0, ends_high, checks[2]],
-             [0.0, ends_low, checks[2]], [0.0], [0.0], [0.0], [0.0]]
-    chains = [list(head) for head in heads]
+    chains = [[FULL, checks[0]], [-FULL, checks[4]], [0.0, ends_high, checks[2]],
+              [0.0, ends_low, checks[2]], [0.0], [0.0], [0.0], [0.0]]
     for u in rest:
         min(chains, key=len).append(u)
     return chains, calibration, checks, worst

@@ -87,6 +87,16 @@ def check_system(matrix, points):
     return condition
 
 
+def corrected_coefficients(solution, taps, levels, corrected_codes):
+    """Taps and levels after a solution of columns(), before rounding to the register widths."""
+    shape = tap_basis().shape[1]
+    new_taps = taps + tap_basis() @ solution[:shape]
+    new_levels = solution[shape] * levels + solution[shape + 1]
+    for index, code in enumerate(corrected_codes):
+        new_levels[code] += solution[FREE + index]
+    return new_taps, new_levels
+
+
 def fit(records, taps=None, levels=None, corrections=True):
     """Least-squares fit of the reduced parameter set; returns 64 taps and 8 levels."""
     design_taps, design_levels = design.design_coefficients()
@@ -115,12 +125,7 @@ def fit(records, taps=None, levels=None, corrections=True):
     condition = check_system(matrix, points)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
 
-    shape = tap_basis().shape[1]
-    new_taps = taps + tap_basis() @ solution[:shape]
-    new_levels = solution[shape] * levels + solution[shape + 1]
-    for index, code in enumerate(corrected):
-        new_levels[code] += solution[FREE + index]
-    new_taps, new_levels = decode.quantize(new_taps, new_levels)
+    new_taps, new_levels = decode.quantize(*corrected_coefficients(solution, taps, levels, corrected))
     return {"taps": new_taps, "levels": new_levels, "condition": condition,
             "parameters": matrix.shape[1], "corrected_codes": corrected}
 

@@ -9,7 +9,7 @@ from giar import design, fit, inputs, model
 AMPLITUDE = 0.5 * design.FULL_SCALE
 SINE_POINTS = 4000
 CALIBRATION_POINTS = 8000
-# the transistor benches calibrate on twelve inputs
+# as many inputs as the transistor converter bench calibrates on
 FEW_POINTS = inputs.CALIBRATION_COUNT
 
 # flash sizing
@@ -198,12 +198,7 @@ def reduced_fit(records, taps, levels):
     matrix = fit.columns(records, levels, result["corrected_codes"])
     target = np.array([u - np.dot(taps, v) for u, v, _ in records])
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    shape = fit.tap_basis().shape[1]
-    new_taps = taps + fit.tap_basis() @ solution[:shape]
-    new_levels = solution[shape] * levels + solution[shape + 1]
-    for index, code in enumerate(result["corrected_codes"]):
-        new_levels[code] += solution[fit.FREE + index]
-    return new_taps, new_levels
+    return fit.corrected_coefficients(solution, taps, levels, result["corrected_codes"])
 
 
 def full_fit(records):
