@@ -26,8 +26,14 @@ THRESHOLDS = DESIGN_RESIDUE * THRESHOLD_SHAPE
 HALF_RANGE = 1.25 * DESIGN_RESIDUE
 LEVEL_SHAPE = np.array([-0.9875, -0.4625, -0.15, -0.05, 0.05, 0.15, 0.4625, 0.9875])
 
-TAP_BITS = 14
-LEVEL_BITS = 14
+# register format of the FIR combiner: the result in steps of full scale over 2^16, the taps and
+# levels in eighths of that step, so that their rounding costs under 0.2 dB at the loop's floor
+RESULT_BITS = 16
+RESULT_LSB = 2 * FULL_SCALE / 2 ** RESULT_BITS
+FRACTION_BITS = 3
+COEFFICIENT_LSB = RESULT_LSB / 2 ** FRACTION_BITS
+TAP_BITS = 16
+LEVEL_BITS = 16
 
 
 def tap_weights(delay=DAC_DELAY):
