@@ -1,3 +1,6 @@
+import argparse
+import sys
+
 import numpy as np
 
 from giar import decode, design
@@ -47,14 +50,14 @@ def write_records(path, records):
 
 
 def tap_basis():
-    """Columns added to the design taps: a constant, a slope and a curvature in the tap index.
+    """Columns added to the design taps: a cubic in the tap index.
 
     Without the curvature the transistor loop at tt left 0.68 mV rms on its calibration inputs and
-    1 mV on the check inputs.
+    1 mV on the check inputs; the cubic term gains 0.1 to 0.3 dB on the ideal loop at slow.
     """
     n = np.arange(design.N)
     x = (n - (design.N - 1) / 2) / design.N
-    return np.stack([np.ones(design.N), x, x ** 2], axis=1)
+    return np.stack([x ** k for k in range(4)], axis=1)
 
 
 # tap columns, the level scale and the offset
@@ -98,7 +101,12 @@ def corrected_coefficients(solution, taps, levels, corrected_codes):
 
 
 def fit(records, taps=None, levels=None, corrections=True):
-    """Least-squares fit of the reduced parameter set; returns 64 taps and 8 levels."""
+    """The production fit: least squares over the reduced parameter set, from the design taps and
+    levels at tt; returns 64 taps and 8 levels rounded to their registers, and their codes.
+
+    The taps are the design taps plus tap_basis(), the levels the design levels times a scale plus
+    an offset, and a code with POINTS_PER_CODE points or more gets a correction of its own, except
+    two, which the scale and offset fix. A code that never occurs keeps the design shape."""
     design_taps, design_levels = design.design_coefficients()
     taps = design_taps if taps is None else np.asarray(taps, dtype=float)
     levels = design_levels if levels is None else np.asarray(levels, dtype=float)
@@ -125,9 +133,42 @@ def fit(records, taps=None, levels=None, corrections=True):
     condition = check_system(matrix, points)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
 
-    new_taps, new_levels = decode.quantize(*corrected_coefficients(solution, taps, levels, corrected))
-    return {"taps": new_taps, "levels": new_levels, "condition": condition,
+    exact_taps, exact_levels = corrected_coefficients(solution, taps, levels, corrected)
+    tap_codes, level_codes = decode.register_codes(exact_taps, exact_levels)
+    new_taps, new_levels = decode.quantize(exact_taps, exact_levels)
+    return {"taps": new_taps, "levels": new_levels, "tap_codes": tap_codes, "level_codes": level_codes,
+            "exact_taps": exact_taps, "exact_levels": exact_levels, "condition": condition,
             "parameters": matrix.shape[1], "corrected_codes": corrected}
+
+
+def write_registers(handle, result):
+    handle.write(f"# taps and levels in steps of {design.COEFFICIENT_LSB:.6e} V, signed\n")
+    for n, code in enumerate(result["tap_codes"]):
+        handle.write(f"tap{n} {int(code)}\n")
+    for k, code in enumerate(result["level_codes"]):
+        handle.write(f"level{k} {int(code)}\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m giar.fit",
+                                     description="Fit the combiner's taps and levels to calibration records.")
+    parser.add_argument("records", help="one record a line: input in volts, 64 decisions as 0/1, flash code")
+    parser.add_argument("-o", "--output", default="-", help="register file to write (default: standard output)")
+    args = parser.parse_args(argv)
+    try:
+        result = fit(read_records(args.records))
+    except (FitError, OSError) as error:
+        print(f"giar.fit: {error}", file=sys.stderr)
+        return 2
+    if args.output == "-":
+        write_registers(sys.stdout, result)
+    else:
+        with open(args.output, "w") as handle:
+            write_registers(handle, result)
+    print(f"giar.fit: {len(result['tap_codes'])} taps and {len(result['level_codes'])} levels from "
+          f"{result['parameters']} parameters, condition {result['condition']:.3g}, codes corrected "
+          f"{sorted(int(c) for c in result['corrected_codes'])}", file=sys.stderr)
+    return 0
 
 
 def endpoint_error(inputs, estimates):
@@ -140,3 +181,7 @@ def endpoint_error(inputs, estimates):
         raise ValueError("endpoint line needs two distinct inputs")
     slope = (error[last] - error[first]) / (inputs[last] - inputs[first])
     return error - (error[first] + slope * (inputs - inputs[first]))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

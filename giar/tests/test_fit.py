@@ -15,25 +15,25 @@ def records_from(corner, us, taps, levels):
     return records
 
 
-def shifted(c0, c1, scale, offset, c2=0.0):
+def shifted(c0, c1, scale, offset, c2=0.0, c3=0.0):
     taps, levels = design.design_coefficients()
-    return taps + fit.tap_basis() @ np.array([c0, c1, c2]), scale * levels + offset
+    return taps + fit.tap_basis() @ np.array([c0, c1, c2, c3]), scale * levels + offset
 
 
 def test_known_coefficients_recovered():
-    true_taps, true_levels = shifted(2e-5, -3e-4, 1.3, 4e-4, 5e-4)
-    records = records_from("tt", inputs.calibration_inputs("tt", count=3 * fit.FREE), true_taps,
+    true_taps, true_levels = shifted(2e-5, -3e-4, 1.3, 4e-4, 5e-4, -2e-4)
+    records = records_from("tt", inputs.calibration_inputs(3 * fit.FREE), true_taps,
                            true_levels)
     result = fit.fit(records)
-    lsb = 2 * design.FULL_SCALE / 2 ** 16
+    lsb = design.COEFFICIENT_LSB
     assert np.max(np.abs(result["taps"] - true_taps)) <= lsb
     codes = sorted({r[2] for r in records})
     assert np.max(np.abs(result["levels"][codes] - true_levels[codes])) <= lsb
-    assert result["parameters"] == fit.FREE == 5
+    assert result["parameters"] == fit.FREE == 6
 
 
 def test_outer_codes_never_occurring_is_accepted():
-    records = records_from("tt", inputs.calibration_inputs("tt"), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(), *shifted(0, 0, 1, 0))
     codes = {r[2] for r in records}
     assert 0 not in codes and 7 not in codes
     result = fit.fit(records)
@@ -43,14 +43,14 @@ def test_outer_codes_never_occurring_is_accepted():
 
 
 def test_single_code_is_refused():
-    records = records_from("tt", inputs.calibration_inputs("tt"), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(), *shifted(0, 0, 1, 0))
     same = [(u, v, 3) for u, v, _ in records]
     with pytest.raises(fit.FitError, match="rank"):
         fit.fit(same)
 
 
 def test_duplicated_column_is_refused():
-    records = records_from("tt", inputs.calibration_inputs("tt"), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(), *shifted(0, 0, 1, 0))
     matrix = fit.columns(records, design.design_coefficients()[1], [])
     doubled = np.hstack([matrix, matrix[:, :1]])
     with pytest.raises(fit.FitError, match="rank"):
@@ -58,22 +58,23 @@ def test_duplicated_column_is_refused():
 
 
 def test_parameter_cap():
-    records = records_from("tt", inputs.calibration_inputs("tt", count=9), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(17), *shifted(0, 0, 1, 0))
     with pytest.raises(fit.FitError, match="a third"):
         fit.fit(records)
-    assert fit.fit(records + records[:6])["parameters"] * 3 <= 15
+    more = records_from("tt", inputs.calibration_inputs(18), *shifted(0, 0, 1, 0))
+    assert fit.fit(more)["parameters"] * 3 <= 18
 
 
 def test_corrections_stay_within_the_cap():
-    records = records_from("tt", inputs.calibration_inputs("tt", count=30), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(40), *shifted(0, 0, 1, 0))
     result = fit.fit(records)
-    assert 3 * result["parameters"] <= 30
+    assert 3 * result["parameters"] <= 40
     assert result["corrected_codes"]
 
 
 def test_garbled_file_fails(tmp_path):
     good = tmp_path / "good.csv"
-    records = records_from("tt", inputs.calibration_inputs("tt"), *shifted(0, 0, 1, 0))
+    records = records_from("tt", inputs.calibration_inputs(), *shifted(0, 0, 1, 0))
     fit.write_records(good, records)
     assert len(fit.read_records(good)) == len(records)
     lines = good.read_text().splitlines()
