@@ -1,7 +1,11 @@
 `timescale 1ns / 1ps
 
 module giar_ctrl #(
-  parameter int STARTUP_CONVERSIONS = 1
+  parameter int STARTUP_CONVERSIONS = 1,
+  parameter int TAP_BITS = 16,
+  parameter int LEVEL_BITS = 16,
+  parameter int RESULT_BITS = 16,
+  parameter int FRACTION_BITS = 3
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -15,7 +19,11 @@ module giar_ctrl #(
   output logic [6:0]  therm_q,
   output logic [63:0] raw,
   output logic [2:0]  code,
-  output logic        valid
+  output logic        valid,
+  input  logic [63:0][TAP_BITS-1:0] taps,
+  input  logic [7:0][LEVEL_BITS-1:0] levels,
+  output logic signed [RESULT_BITS-1:0] result,
+  output logic        result_valid
 );
 
   // starts seen with en high: the start-up conversions, the converted one and the next
@@ -80,6 +88,38 @@ module giar_ctrl #(
         therm_q <= therm;
         code <= ones(therm);
       end
+    end
+
+  // FIR combiner
+  // The edge in cycle n samples v[n], so tap n is added there and v[0] restarts the sum. The
+  // result and result_valid follow raw, code and valid by one clock, because the level is taken
+  // from the registered code.
+  localparam int SUM_BITS = (TAP_BITS > LEVEL_BITS ? TAP_BITS : LEVEL_BITS) + 8;
+  localparam logic signed [SUM_BITS-1:0] HALF_STEP = SUM_BITS'(1) <<< (FRACTION_BITS - 1);
+  localparam logic signed [SUM_BITS-1:0] HIGHEST = SUM_BITS'(2 ** (RESULT_BITS - 1) - 1);
+  localparam logic signed [SUM_BITS-1:0] LOWEST = -HIGHEST - SUM_BITS'(1);
+
+  logic signed [SUM_BITS-1:0] tap, term, sum, total, level, rounded;
+
+  assign tap = $signed(taps[cycle]);
+  assign term = bit_in ? tap : -tap;
+  assign level = $signed(levels[code]);
+  assign rounded = (total + level + HALF_STEP) >>> FRACTION_BITS;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sum <= '0;
+      total <= '0;
+      result <= '0;
+      result_valid <= 1'b0;
+    end else begin
+      sum <= first_cycle ? term : sum + term;
+      if (first_cycle)
+        total <= sum;
+      if (cycle == 6'd1)
+        result <= rounded > HIGHEST ? HIGHEST[RESULT_BITS-1:0]
+                : rounded < LOWEST ? LOWEST[RESULT_BITS-1:0] : rounded[RESULT_BITS-1:0];
+      result_valid <= valid;
     end
 
   // c0 on the falling edge

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// d_cosim reorders separate ports, so every pin travels in one vector each way
+// d_cosim reorders separate ports, so every pin travels in one vector each way. The transistor
+// benches decode the raw readout themselves, so the combiner's registers are tied to zero here.
 module giar_ctrl_cosim #(
   parameter int STARTUP_CONVERSIONS = 1
 ) (
@@ -32,7 +33,11 @@ module giar_ctrl_cosim #(
     .therm_q(therm_q),
     .raw(raw),
     .code(code),
-    .valid(valid)
+    .valid(valid),
+    .taps('0),
+    .levels('0),
+    .result(),
+    .result_valid()
   );
 
 endmodule

@@ -23,6 +23,10 @@ module giar_ctrl_tb;
   logic [63:0] raw;
   logic [2:0] code;
   logic [19:0] pins_out;
+  logic [63:0][15:0] taps;
+  logic [7:0][15:0] levels;
+  logic signed [15:0] result;
+  logic result_valid;
 
   always #(PERIOD / 2) clk_macro = ~clk_macro;
   assign #(SKEW) clk = clk_macro;
@@ -30,7 +34,8 @@ module giar_ctrl_tb;
   giar_ctrl #(.STARTUP_CONVERSIONS(STARTUP)) dut (
     .clk(clk), .rst_n(rst_n), .en(en), .bit_in(bit_in), .therm(therm),
     .cycle(cycle), .c0(c0), .chan(chan), .bit_q(bit_q), .therm_q(therm_q),
-    .raw(raw), .code(code), .valid(valid)
+    .raw(raw), .code(code), .valid(valid),
+    .taps(taps), .levels(levels), .result(result), .result_valid(result_valid)
   );
 
   giar_ctrl_cosim #(.STARTUP_CONVERSIONS(STARTUP)) wrapper (
@@ -41,6 +46,8 @@ module giar_ctrl_tb;
   int failures = 0;
   int unknown_outputs = 0;
   int results = 0;
+  int combined_results = 0;
+  int saturated = 0;
   int seed = SEED;
 
   task automatic fail(input string what);
@@ -56,9 +63,18 @@ module giar_ctrl_tb;
     return count;
   endfunction
 
+  // combiner reference
+  function automatic logic signed [15:0] combined(input logic [63:0] bits, input int level);
+    longint total = 0;
+    for (int n = 0; n < 64; n++)
+      total += bits[n] ? longint'($signed(taps[n])) : -longint'($signed(taps[n]));
+    total = (total + longint'($signed(levels[level])) + 4) >>> 3;
+    return total > 32767 ? 16'sd32767 : total < -32768 ? -16'sd32768 : 16'(total);
+  endfunction
+
   task automatic check_known;
-    // Icarus 13 gives $isunknown wrong on this 104-bit concatenation, so reduce instead
-    if ((^{cycle, c0, chan, bit_q, therm_q, raw, code, valid, pins_out}) === 1'bx) begin
+    // Icarus 13 gives $isunknown wrong on this 121-bit concatenation, so reduce instead
+    if ((^{cycle, c0, chan, bit_q, therm_q, raw, code, valid, pins_out, result, result_valid}) === 1'bx) begin
       unknown_outputs++;
       fail("unknown output");
     end
@@ -130,6 +146,7 @@ module giar_ctrl_tb;
 
   // sampled outputs
   logic valid_before = 1'b0;
+  int valid_conversion = 0;
 
   int k;
   logic expected;
@@ -164,9 +181,20 @@ module giar_ctrl_tb;
           fail("valid result from a conversion begun too soon after en");
       end
     end
+    if (rst_n && result_valid !== valid_before)
+      fail("result_valid is not valid delayed by one clock");
+    if (rst_n && result_valid && result !== combined(decisions[valid_conversion], ones(patterns[valid_conversion])))
+      fail($sformatf("result %0d, expected %0d", result, combined(decisions[valid_conversion], ones(patterns[valid_conversion]))));
+    if (rst_n && result_valid) begin
+      combined_results++;
+      if (result == 16'sd32767 || result == -16'sd32768)
+        saturated++;
+    end
     if (valid && valid_before)
       fail("valid longer than one clock");
     valid_before = valid;
+    if (valid)
+      valid_conversion = conversion - 1;
     if (en && !seen_valid && $realtime > en_rise + (64 * (STARTUP + 2) + 1) * PERIOD + 10) begin
       fail("no valid result in time after en");
       seen_valid = 1'b1;
@@ -218,6 +246,15 @@ module giar_ctrl_tb;
 
   int first;
 
+  // Full-range taps and levels, so that the sum saturates in some conversions and every
+  // rounding case occurs.
+  initial begin
+    for (int n = 0; n < 64; n++)
+      taps[n] = $random(seed);
+    for (int c = 0; c < 8; c++)
+      levels[c] = $random(seed);
+  end
+
   initial begin
     #1 rst_n = 1'b0;
     #4 check_known();
@@ -259,6 +296,8 @@ module giar_ctrl_tb;
     wait_cycles(6 * 64);
 
     $display("results = %0d", results);
+    $display("combined_results = %0d", combined_results);
+    $display("saturated_results = %0d", saturated);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
     $finish;
