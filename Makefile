@@ -43,7 +43,7 @@ converter: cosim layout
 	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
-.PHONY: crossed mismatch offset-shift
+.PHONY: crossed mismatch offset-shift logic rnm-check
 CROSSED_CORNERS = ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs
 CROSSED_BENCHES = loops start offset flash trips timing
 CROSSED_JOBS ?= 2
@@ -76,6 +76,13 @@ offset-shift:
 	--out build/signoff/offset_shift_none
 	@for out in offset_shift offset_shift_none; do for bench in offset offset_probe; do echo "$$out $$bench:"; \
 	grep -E '^[a-z0-9_]+ = [-+0-9]' build/signoff/$$out/spec/$$bench/tt/run.log; done; done
+
+# the logic bench alone, and the real-number model with ideal blocks against the loop model
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic
+
+rnm-check:
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m giar.rnm
 
 # dense residue sweep of the loop model at every corner, and the search for the loop coefficients
 # (about eight CPU minutes, or seconds with ARGS=--recorded); numpy is held to one thread

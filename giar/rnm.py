@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from giar import design, params as model_params
+from giar import design, model, params as model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/giar_model.sv", ROOT / "model/giar_model_tb.sv", ROOT / "rtl/giar_ctrl.sv"]
@@ -167,3 +167,27 @@ def convert(params, inputs, noise=False, seed=1, folder="build/rnm"):
     if not all(r["whole"] for r in records):
         raise RnmError("a conversion was not whole")
     return [{key: r[key] for key in ("bits", "code", "residue", "peak_x1", "peak_x2")} for r in records]
+
+
+def main():
+    """The model with ideal parameters against the loop model, 200 DC inputs at each corner."""
+    inputs = np.linspace(-design.FULL_SCALE, design.FULL_SCALE, 200)
+    for corner in design.RC:
+        before = os.times()
+        records = convert(model_params.design_parameters(corner), inputs, folder=ROOT / f"build/rnm/{corner}")
+        after = os.times()
+        loop = model.Loop(corner)
+        same, worst = 0, 0.0
+        for u, record in zip(inputs, records):
+            v, x2, _, _ = loop.convert(u)
+            if np.array_equal(v, record["bits"]):
+                same += 1
+                worst = max(worst, abs(record["residue"] - x2))
+        print(f"{corner}_same_decisions = {same}")
+        print(f"{corner}_residue_error_mv = {1e3 * worst:.4f}")
+        print(f"{corner}_cpu_s = {after.children_user + after.children_system - before.children_user - before.children_system:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

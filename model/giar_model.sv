@@ -25,14 +25,14 @@ module giar_model (
   int noise;
   int seed;
 
-  // state vector: the loop's states, then the inputs held over one step
+  // state vector: the loop's states, then the inputs over one step
   localparam int X1 = 0, X1O = 1, X2 = 2, X2O = 3, CHARGE = 4;
   localparam int U = 5, SLOPE = 6, NOISE_IN = 7, NOISE_X1 = 8;
   localparam int STATES = 5, SIZE = 9;
 
   // Steps are cut at every clock edge and DAC start and are at most this long, which sets the
   // resolution of the peaks and the bandwidth of the noise.
-  localparam real MAX_STEP = 50e-9;
+  localparam real MAX_STEP = 125e-9;
   localparam int CACHED = 4;
 
   real generator [SIZE][SIZE];
@@ -158,8 +158,10 @@ module giar_model (
     generator[U][SLOPE] = 1.0;
   endtask
 
-  // exp(generator h) by scaling and squaring of a Taylor series, kept for a few step lengths
-  real power [SIZE][SIZE], term [SIZE][SIZE], sum [SIZE][SIZE], product [SIZE][SIZE];
+  // The loop is linear between events and its input moves linearly over a step, so a step of
+  // length h is exp(generator h) and exact whatever h is. It is formed by scaling and squaring a
+  // Taylor series and kept for the few step lengths that the clock gives.
+  real term [SIZE][SIZE], sum [SIZE][SIZE], product [SIZE][SIZE];
 
   function automatic int propagator_for(input real h);
     real norm, row, scale;
@@ -304,6 +306,7 @@ module giar_model (
   // clock rise: the sampler holds in cycle 0, the comparator decides in cycles 1 to 63
   always @(posedge clk) begin
     advance();
+    // DAC charge not delivered by the rise is lost
     state[CHARGE] = 0.0;
     if (en === 1'b1 && c0 === 1'b1) begin
       residue = sampler_gain * state[X2O];
@@ -323,7 +326,9 @@ module giar_model (
   always @(negedge clk) begin
     advance();
     if (armed) begin
-      // cycle 0: v[0] on the reset state, the reset ends and the flash is strobed
+      // Cycle 0: v[0] on the reset state, then the reset ends and the flash is strobed. The
+      // macro decides v[0] late in the high half; the states are zero all through it, so the
+      // decision is taken here, on the input at the fall.
       if (cycle == 0) begin
         decision = b * u + cmp_offset >= 0.0;
         running = 1'b1;

@@ -6,7 +6,7 @@ module giar_model_tb;
   localparam real RELEASE = 100.0;
   // giar_ctrl starts its first conversion at the second rise after reset
   localparam real FIRST_CYCLE0 = 750.0;
-  localparam real SINE_STEP = 2.0;
+  localparam real SINE_STEP = 10.0;
 
   logic clk_macro = 1'b0;
   logic clk = 1'b0;

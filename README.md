@@ -84,6 +84,8 @@ Converter bench.
 | `make crossed` | Each block's shortest bench at the crossed corners of `benches/crossed.toml`; results in `doc/crossed_corners.md` |
 | `make mismatch` | The offset and flash benches with 200 mismatch samples each |
 | `make offset-shift` | The offset bench on a copy of the OTA with 2 mV in series with one input gate, and without it |
+| `make logic` | The logic bench: giar_ctrl with the real-number model (`model/giar_model.sv`) in Icarus over 340 conversions, every result against the Python decode of the model's own bits and code, and the reset test of giar_ctrl alone (rows logic_bench and logic_reset) |
+| `make rnm-check` | The real-number model with the ideal blocks of each corner against the loop model on 200 DC inputs: equal decisions and the largest residue difference |
 
 `signoff` is a tool the project needs: it is the sign-off command installed on the design
 machines (`signoff help`), and the project does not carry or change it. The last line of a run is
