@@ -56,6 +56,7 @@ block.
 | The macro's operating point failed once the flash comparators clamp their tails | Latches and clamped tails with no defined state | Transistor runs of the macro start from zero with a supply ramp (uic) |
 | Deciding v[0] at the CLK fall of cycle 0 kept the DAC flop clock 2.8 to 3.5 ns behind every CLK fall, through six delay cells, and the strobe clock two cells behind every rise | v[0] was taken at the same fall that clocks the DAC flop | v[0] is strobed late in the high half of cycle 0, while both integrators are in reset: the reset rise is delayed once more by 208 kOhm and 433 fF and squared by two inverters, about 85 ns after the cycle-0 rise at tt and slow and 62 ns at fast. The DAC flop is clocked on the CLK fall itself and the strobe of cycles 1 to 63 follows clkb. Timing bench: resolved comparator to DAC flop clock 155.9, 155.3 and 188.0 ns, hold to reset 9.14, 11.96 and 7.05 ns, polarity to discharge 0.86, 1.14 and 0.71 ns at tt, slow and fast |
 | With that timing the timing bench stopped at slow 19.5 ns after the first clock rise, before the first conversion | The strobe of the first cycle after enable came while the integrators were still in their start-up hold with outputs near 0.77 V; the comparator's PMOS pairs were nearly off at ss and -40 C and had not resolved 18 ns later, by which time the steps had grown past the grid | The loop strobe is armed by the first cycle 0 after enable (a NAND latch set by q0 and cleared while EN is low); the slow run then finished |
+| The first testbench of the real-number model left giar_ctrl out of reset, with every output unknown | rst_n was declared with the value 0, so the asynchronous reset never saw a falling edge | rst_n goes from unknown to 0 at 1 ns, as in the RTL testbench |
 
 
 ## Loop model and coefficients
@@ -65,6 +66,13 @@ block.
 | The 8001-point dense sweep missed the largest residue by up to 11% (0.503 V against 0.5606 V on 512001 points for an early candidate), enough to push the residue ratio of a candidate that looked sized at 0.72 to 0.80 | The residue peaks within input ranges narrower than 0.1 mV | The sweep takes 256001 points, within 1% of 512001; the loop chosen by `make sweep` was judged on it |
 | The choice's inner threshold fell at 6.43 ladder units, a 44.8 mV step against the 48 mV that six sigmas of the 8 mV flash offset need | The threshold shape ignored the ladder's granularity | The finest step is a whole number of ladder steps (7 units, 52.2 mV) |
 | The coefficient search first held every candidate's conversions, 3 GB | Kept for reuse | It keeps only the scores |
+
+## Real-number model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first draft of the model took 13.3 s of vvp for 101 DC conversions at tt, 130 ms a conversion against the 60 ms that 1024 conversions in a CPU minute allow | Icarus spends about 1.5 us on each pass of an inner loop over real arrays and about 6 us on a function call. The model took 1280 steps of 25 ns a conversion, each a 5 by 9 product in nested loops, with four calls for the peaks | One product line per state, the peaks compared inline, and steps of at most 125 ns between the clock edges and the DAC start, which the exact step allows. `rnm.convert` then took 23.0 CPU s for 1024 DC conversions and 32.1 s for 1024 sine conversions at tt, build included (commit f79941c, beside other jobs on the 8 cores) |
+| Icarus 13 refused the table of parameter names as an unpacked localparam | Not supported by Icarus 13 (unpacked array parameters) | The names are an initialized string array |
 
 ## Converter bench and fit
 
