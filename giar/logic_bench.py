@@ -1,5 +1,4 @@
-"""Logic bench: giar_ctrl with the real-number model in Icarus, every result against the Python
-decode of the model's own bits and code, and the reset test of giar_ctrl alone."""
+"""Logic bench: giar_ctrl with the real-number model in Icarus, and the reset test of giar_ctrl."""
 import os
 import subprocess
 import sys
