@@ -33,14 +33,17 @@ test: cosim layout unit rtl-test
 	[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# one transistor run of the convert bench at tt
+# one transistor run of the plain convert deck at tt: three conversions, design coefficients
 sim: cosim layout
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim benches/converter.toml convert_deck --corner tt --out build/signoff/convert_deck
 
-# the converter bench at one corner (39 transistor conversions in eight chains, about 50 minutes on 8 cores)
+# the converter with the production fit made on transistor conversions of the calibration inputs, at
+# one corner: 141 conversions in 13 chains, about 21 CPU hours (CONVERTER_JOBS chains at once)
 CORNER ?= tt
+CONVERTER_JOBS ?= 8
 converter: cosim layout
-	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
+	CONVERTER_JOBS=$(CONVERTER_JOBS) signoff sim benches/converter.toml converter --corner $(CORNER) \
+	--out build/signoff/converter_$(CORNER)
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
 .PHONY: crossed mismatch offset-shift logic rnm-check

@@ -1,6 +1,7 @@
 giar convert: two DC inputs through the whole macro, with giar_ctrl in d_cosim
 
 .include rtl/giar_ctrl_cosim.spice
+.param grid_shift=0
 .include benches/macro_fixture.sp
 
 * inputs: +0.25 V for the settling conversion and the first result, then -0.3 V from the

@@ -1,5 +1,6 @@
 * supplies, references, clock, enable and the control logic's reset around giar_adc and giar_ctrl
-* The deck that includes this file adds the inputs inp and inn and the controller's subcircuit.
+* The deck that includes this file adds the inputs inp and inn, the controller's subcircuit and
+* the parameter grid_shift, which moves the two clock-timed grids later (0 but in a rerun).
 
 * supply ramped from zero in 200 ns; references with their source impedance
 * The supply is fed directly: a 1 ohm, 1 nF supply network stopped the run with a time step too
@@ -32,7 +33,7 @@ rrst rst_src rst_n 1k
 * strobed at every corner.
 vgrid grid 0 pwl(0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 250n 0 250.2n 0
 + 250.4n 0 250.6n 0 250.8n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 500n 0)
-+ r=0 td=500.05n
++ r=0 td={500.05e-9 + grid_shift}
 rgrid grid 0 1k
 vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 54n 0 54.5n 0 55n 0
 + 55.5n 0 56n 0 56.5n 0 57n 0 57.5n 0 58n 0 58.5n 0 59n 0 59.5n 0 60n 0 60.5n 0 61n 0 61.5n 0 62n 0
@@ -45,7 +46,7 @@ vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 5
 + 104n 0 104.5n 0 105n 0 105.5n 0 106n 0 106.5n 0 107n 0 107.5n 0 108n 0 108.5n 0 109n 0 109.5n 0 110n
 + 0 110.5n 0 111n 0 111.5n 0 112n 0 112.5n 0 113n 0 113.5n 0 114n 0 114.5n 0 115n 0 115.5n 0 116n 0
 + 116.5n 0 117n 0 117.5n 0 118n 0 118.5n 0 119n 0 119.5n 0 120n 0 32u 0)
-+ r=0 td=1.00005u
++ r=0 td={1.00005e-6 + grid_shift}
 rgrid0 grid0 0 1k
 * A third grid covers the EN rise and the control logic's reset release, where the enable buffers,
 * the bias cells and the OTAs held in reset all start; without it the tt convert deck once stopped

@@ -1,6 +1,7 @@
 giar cycle-0 sequence of the macro with giar_ctrl in d_cosim
 
 .include ../rtl/giar_ctrl_cosim.spice
+.param grid_shift=0
 .include macro_fixture.sp
 
 * The run starts from zero with a supply ramp, because the latches give no operating point, and the

@@ -25,15 +25,6 @@ def edge_gaps(time, first, second, half, first_rising=True, second_rising=True, 
     return np.array(gaps)
 
 
-def settle_times(time, signals, half, edges):
-    """Least time that every signal has held its level before each edge, and after it."""
-    setup = hold = np.inf
-    for signal in signals:
-        before, after = waves.stable_window(time, signal, half, edges)
-        setup, hold = min(setup, np.min(before)), min(hold, np.min(after))
-    return setup, hold
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = waves.read_wrdata(folder / "waves.txt")
@@ -88,12 +79,12 @@ def main():
     # BIT around every sampling edge, THERM around the edge of cycle 1
     rises = waves.crossings(time, data["v(clk)"], half, True)
     rises = rises[rises > holds[0] + 10e-9]
-    bit_setup, bit_hold = settle_times(time, [data["v(bit)"]], half, rises)
+    bit_setup, bit_hold = waves.settle_times(time, [data["v(bit)"]], half, rises)
     print(f"bit_setup_ns = {1e9 * bit_setup:.3f}")
     print(f"bit_hold_ns = {1e9 * bit_hold:.3f}")
     cycle1 = np.array([rises[np.searchsorted(rises, h + 10e-9)] for h in holds[1:]])
     therm = [data[f"v(th{i})"] for i in range(7)]
-    therm_setup, therm_hold = settle_times(time, therm, half, cycle1)
+    therm_setup, therm_hold = waves.settle_times(time, therm, half, cycle1)
     print(f"therm_setup_ns = {1e9 * therm_setup:.3f}")
     print(f"therm_hold_ns = {1e9 * therm_hold:.3f}")
     return 0

@@ -16,6 +16,8 @@ CONVERSION = design.N * design.T
 # a flash code may differ from the bin of x2 this close to a threshold (three comparator sigmas)
 THERM_MARGIN = 0.02
 SAMPLE_DELAY = 100e-9
+# a chain that stops is run once more with every time-step grid of the fixture this much later
+GRID_SHIFT = 50e-12
 
 # the kit cells that giar_adc places itself; the blocks' own come first with the netlist
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -24,7 +26,7 @@ STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SAVED = ["v(clk)", "v(bit)", "v(bit_q)", "v(valid)", "v(chan)", "v(code2)", "v(code1)", "v(code0)",
          "v(vcm)", "v(xdut.hold)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
          "v(xdut.strobe)", "v(xdut.decision)", "v(xdut.xcmp.yp)", "v(xdut.xcmp.yn)",
-         "v(xdut.rst)", "v(xdut.vgp)", "v(xdut.vgn)"]
+         "v(vdda)", "v(vref)", "i(vdda)", "i(vref)", "i(vvcm)"] + [f"v(th{k})" for k in range(7)]
 
 
 def spiceinit(folder):
@@ -46,13 +48,18 @@ def input_source(name, inputs, sign):
     return f"v{name} {name}_src 0 pwl({pwl})"
 
 
-def deck(inputs, header, netlist):
+class ChainStopped(RuntimeError):
+    pass
+
+
+def deck(inputs, header, netlist, shift=0.0):
     stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
     return f"""giar converter chain
 .include {header}
 .include {netlist}
 .include {STDCELLS}
 .include giar_ctrl_cosim.spice
+.param grid_shift={shift:.6g}
 .include {ROOT / "benches/macro_fixture.sp"}
 
 {input_source("inp", inputs, +1)}
@@ -73,7 +80,8 @@ wrdata waves.txt {" ".join(SAVED)}
 """
 
 
-def simulate(index, inputs, folder):
+def simulate(index, inputs, folder, shift=0.0):
+    """Runs one chain; returns its conversions and its power and timing figures."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     header = os.environ["SIGNOFF_HEADER"]
@@ -81,7 +89,7 @@ def simulate(index, inputs, folder):
     # ngspice does not expand $ROOT in an included file, so the controller goes in as a copy
     controller = (ROOT / "rtl/giar_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "giar_ctrl_cosim.spice").write_text(controller)
-    (folder / "chain.sp").write_text(deck(inputs, header, netlist))
+    (folder / "chain.sp").write_text(deck(inputs, header, netlist, shift))
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -90,11 +98,31 @@ def simulate(index, inputs, folder):
     # ngspice exits 0 after a stopped transient, and d_cosim runs on without ports when it
     # cannot load the controller
     log_text = (folder / "ngspice.log").read_text()
-    for sign, what in (("Timestep too small", "the transient stopped"),
-                       ("co-simulator", "d_cosim did not load giar_ctrl")):
-        if sign in log_text:
-            raise RuntimeError(f"chain {index}: {what}, see {folder}/ngspice.log")
-    return conversions(waves.read_wrdata(folder / "waves.txt"), inputs)
+    if "Timestep too small" in log_text:
+        raise ChainStopped(f"chain {index}: the transient stopped, see {folder}/ngspice.log")
+    if "co-simulator" in log_text:
+        raise RuntimeError(f"chain {index}: d_cosim did not load giar_ctrl, see {folder}/ngspice.log")
+    data = waves.read_wrdata(folder / "waves.txt")
+    return conversions(data, inputs), chain_figures(data)
+
+
+def chain_figures(data):
+    """Power over the conversions after the settling one, and the least time that BIT and THERM
+    hold their levels around the CLK rises at which giar_ctrl samples them."""
+    time = data["time"]
+    half = float(np.median(data["v(vdda)"])) / 2
+    holds = waves.crossings(time, data["v(xdut.hold)"], half, True)
+    span = (time >= holds[1]) & (time <= holds[-1])
+    power = -(data["v(vdda)"] * data["i(vdda)"] + data["v(vref)"] * data["i(vref)"]
+              + design.VCM * data["i(vvcm)"])
+    average = np.trapezoid(power[span], time[span]) / (time[span][-1] - time[span][0])
+    rises = waves.crossings(time, data["v(clk)"], half, True)
+    rises = rises[rises > holds[0] + 10e-9]
+    bit_setup, bit_hold = waves.settle_times(time, [data["v(bit)"]], half, rises)
+    cycle1 = np.array([rises[np.searchsorted(rises, h + 10e-9)] for h in holds[1:]])
+    therm_setup, therm_hold = waves.settle_times(time, [data[f"v(th{k})"] for k in range(7)], half, cycle1)
+    return {"power": float(average), "bit_setup": bit_setup, "bit_hold": bit_hold,
+            "therm_setup": therm_setup, "therm_hold": therm_hold}
 
 
 def conversions(data, inputs):
@@ -138,20 +166,33 @@ def conversions(data, inputs):
     return results
 
 
-def run_chains(chains, workers=3):
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/chains"))
+def run_chains(chains, workers=3, base=None):
+    """Every chain in a pool of workers, one ngspice thread each; a chain that stops is run once
+    more with its time-step grid shifted by GRID_SHIFT. Returns the conversions of each chain,
+    their figures and the number of reruns."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/chains")) if base is None else Path(base)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def attempt(index, inputs):
+        try:
+            return simulate(index, inputs, base / f"chain{index}") + (0,)
+        except ChainStopped as stop:
+            print(f"chain {index} stopped ({stop}); rerun with the grid {1e12 * GRID_SHIFT:.0f} ps later",
+                  file=sys.stderr)
+            return simulate(index, inputs, base / f"chain{index}_rerun", shift=GRID_SHIFT) + (1,)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(simulate, i, inputs, base / f"chain{i}") for i, inputs in enumerate(chains)]
-        results = [job.result() for job in jobs]
+        jobs = [pool.submit(attempt, i, inputs) for i, inputs in enumerate(chains)]
+        done = [job.result() for job in jobs]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"ngspice CPU: {cpu:.0f} s for {sum(map(len, chains))} conversions, "
-          f"{cpu / sum(map(len, chains)):.0f} s each")
+    count = sum(map(len, chains))
+    print(f"ngspice CPU: {cpu:.0f} s for {count} conversions, {cpu / count:.0f} s each")
+    results = [d[0] for d in done]
     for i, chain in enumerate(results):
         if chain[0]["valid"]:
             raise RuntimeError(f"chain {i}: the settling conversion after enable was strobed valid")
         late = [c["input"] for c in chain[1:] if not c["valid"]]
         if late:
             raise RuntimeError(f"chain {i}: results of {late} were not strobed valid")
-    return results
+    return results, [d[1] for d in done], sum(d[2] for d in done)

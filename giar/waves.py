@@ -74,3 +74,12 @@ def wrong_decisions(time, strobe, summer, decision, half, margin=20e-3, after=-n
     if not rises.size:
         raise ValueError("no loop strobe in the record")
     return count, worst
+
+
+def settle_times(time, signals, half, edges):
+    """Least time that every signal has held its level before each edge, and after it."""
+    setup = hold = np.inf
+    for signal in signals:
+        before, after = stable_window(time, signal, half, edges)
+        setup, hold = min(setup, np.min(before)), min(hold, np.min(after))
+    return setup, hold

@@ -1,11 +1,11 @@
 import pytest
 
-from giar import converter, inputs, model
+from giar import converter, design, inputs, model
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_memory_pair_ends_apart_with_the_widest_margins(corner):
-    calibration = inputs.calibration_inputs(corner)
+    calibration = inputs.calibration_inputs()
     high, low = converter.memory_pair(corner, calibration)
     loop = model.Loop(corner)
     assert loop.convert(high)[0][-1] == 1.0
@@ -17,7 +17,36 @@ def test_memory_pair_ends_apart_with_the_widest_margins(corner):
 
 def test_memory_pair_refuses_inputs_that_all_end_alike():
     loop = model.Loop("tt")
-    calibration = inputs.calibration_inputs("tt")
+    calibration = inputs.calibration_inputs()
     same = [u for u in calibration if converter.last_summer(loop, u) > 0]
     with pytest.raises(RuntimeError):
         converter.memory_pair("tt", same)
+
+
+def test_plan_settles_every_chain_and_precedes_the_outer_checks_by_full_scale_of_the_other_sign():
+    chains, checks, worst = converter.plan("tt")
+    assert sorted(u for chain in chains for u in chain[1:]) == sorted(checks + [worst])
+    assert chains[0][:2] == [design.FULL_SCALE, min(checks)]
+    assert chains[1][:2] == [-design.FULL_SCALE, max(checks)]
+    assert abs(worst) <= design.FULL_SCALE
+
+
+def test_transistor_plan_converts_every_calibration_input_once():
+    chains, checks, worst, calibration = converter.transistor_plan("tt")
+    converted = [u for chain in chains for u in chain[1:]]
+    assert sorted(set(calibration)) == sorted(u for u in set(converted) if u in calibration)
+    assert all(converted.count(u) == 1 for u in calibration)
+    assert converted.count(checks[2]) == 3
+
+
+def test_model_ratio_takes_the_largest_ratio_over_inputs_with_a_residue():
+    worst = converter.worst_input("tt")
+    loop = model.Loop("tt")
+    x2 = loop.convert(worst)[1]
+    judged = [{"input": worst, "x2_hold": 1.1 * x2}, {"input": 0.011, "x2_hold": 0.0}]
+    scaled, ratio = converter.model_ratio("tt", judged)
+    assert ratio == pytest.approx(1.1)
+    sweep = model.dense_sweep("tt", model.DENSE_POINTS)
+    assert scaled == pytest.approx(1.1 * sweep["residue_ratio"])
+    # the same inputs in the other order
+    assert converter.model_ratio("tt", judged[::-1])[1] == pytest.approx(1.1)

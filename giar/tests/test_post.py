@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from giar import post_convert
+from giar import post_convert, waves
 
 
 def pulses(time, starts, width):
@@ -33,7 +33,7 @@ def test_settle_times_takes_the_worst_signal_in_either_order():
     early = pulses(time, [200e-9], 1.0)
     late = pulses(time, [450e-9], 1.0)
     for order in ([early, late], [late, early]):
-        setup, hold = post_convert.settle_times(time, order, 0.6, [500e-9])
+        setup, hold = waves.settle_times(time, order, 0.6, [500e-9])
         assert setup == pytest.approx(50e-9, abs=0.2e-9)
         assert hold == pytest.approx(time[-1] - 500e-9, abs=0.2e-9)
 
