@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/giar.toml
 
-.PHONY: all cosim layout unit rtl-test test signoff sim sweep converter clean
+.PHONY: all cosim layout unit rtl-test test signoff sim sweep converter model-long clean
 
 all: cosim
 
@@ -91,6 +91,16 @@ rnm-check:
 # (about eight CPU minutes, or seconds with ARGS=--recorded); numpy is held to one thread
 sweep:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m giar.sweep $(ARGS)
+
+# the model's long records at every corner (4096-point DC sweep, 16384-conversion spectrum), then
+# the datasheet's plots from them (matplotlib)
+model-long: cosim layout
+	for corner in tt slow fast; do \
+	signoff sim benches/converter.toml model_long --corner $$corner --out build/signoff/model_long_$$corner \
+	> build/model_long_$$corner.log 2>&1 & done; wait; \
+	for corner in tt slow fast; do grep -E '^(inl|dnl|sndr)' build/signoff/model_long_$$corner/spec/model_long/$$corner/run.log \
+	| sed "s/^/$$corner /" || exit 1; done
+	$(PYTHON) -m giar.plots
 
 clean:
 	rm -rf build
