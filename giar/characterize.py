@@ -142,13 +142,13 @@ crp rp 0 100f
 crn rn 0 100f
 
 .options method=gear reltol=1e-4
-.save v(clk) v(x1p) v(x1n) v(x2p) v(x2n) v(xdac.ca) v(xdac.cb) i(vsensep)
+.save v(clk) v(x1p) v(x1n) v(x2p) v(x2n) v(xdac.ca) v(xdac.cb) v(vgp) v(vgn) i(vsensep)
 .tran 1n {stop:.10g} 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_waves.txt v(clk) v(x1p) v(x1n) v(x2p) v(x2n) v(xdac.ca) v(xdac.cb) i(vsensep)
+wrdata loop_waves.txt v(clk) v(x1p) v(x1n) v(x2p) v(x2n) v(xdac.ca) v(xdac.cb) v(vgp) v(vgn) i(vsensep)
 .endc
 .end
 """
@@ -177,9 +177,13 @@ def loop_path(data, decisions, vdd):
                           np.trapezoid(x2[window], time[window])])
             targets1.append(s1[n] - s1[n - 1])
         for n in range(1, CYCLES):
+            # a whole discharge leaves C_D at the virtual grounds' difference, vgn - vgp when
+            # pol is high (plate b on vgp) and vgp - vgn when it is low
             fall = rises[n - 1] + T / 2
+            end = rises[n] - 0.2e-9
             before = waves.at(time, cd, fall)
-            after = waves.at(time, cd, rises[n] - 0.2e-9)
+            grounds = waves.at(time, data["v(vgn)"] - data["v(vgp)"], end)
+            after = waves.at(time, cd, end) - (grounds if v[n] > 0 else -grounds)
             left.append(abs(after / before))
             window = (time >= fall) & (time <= rises[n])
             charges.append(abs(np.trapezoid(data["i(vsensep)"][window], time[window])) / abs(before))

@@ -1,0 +1,109 @@
+# Giar datasheet
+
+Giar is an extended-range incremental ADC macro for IHP SG13G2. It converts one differential
+channel of ±0.4 V full scale at 31.25 kS/s from a 1.08 to 1.32 V supply over -40 to 85 C. Each
+conversion runs a second-order continuous-time loop for 64 cycles of a 2 MHz clock, holds the
+second integrator's residue and digitizes it with a 3-bit flash. The conversion control
+(giar_ctrl) combines the 64 loop decisions and the flash code through an FIR combiner whose
+coefficients are registers, fitted once in production by least squares from conversions of known
+DC inputs. That fit is the only calibration.
+
+The analog macro (giar_adc) is a set of hand-written SPICE subcircuits on kit devices and
+standard cells. The flash comparator and its ladder are drawn and extracted; every other block is
+simulated from its schematic with estimated wire loads. giar_ctrl is synthesisable
+SystemVerilog, taken through the kit's stock OpenROAD flow.
+
+## Operation
+
+The input is integrated by the first active-RC integrator, whose switched-capacitor-resistor DAC
+returns a charge of ±C_D VREF in every cycle. The second integrator integrates x1. A passive
+summer adds the input, x1 and x2 for the StrongARM loop comparator, which decides once a cycle.
+Both integrators are reset at the start of every conversion, and the first decision is taken on
+the reset state, so that no conversion depends on its predecessor.
+
+With k1 = C_D/C1, k2 = T/(R2 C2) and the decisions v[n] = ±1, the held residue is
+
+    x2[64] = k1 k2 sum_n (63.5 - n - d) (u/U_ref - v[n])
+
+where d is the DAC charge's delay in cycles and U_ref = 2 R_in C_D VREF / T (0.667 V at
+typical). The combiner computes
+
+    result = sum_n h[n] v[n] + L[code]
+
+with 64 taps h[n] and 8 levels L[code]. The ideal taps are proportional to 63.5 - n - d; the
+fitted ones absorb what the RC corner, the OTAs' finite gain and bandwidth, the DAC's pulse and
+the summer do to the loop as built. A common shift of the eight levels is the offset.
+
+## Ports of giar_adc
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V |
+| INP, INN | input | Differential input, ±0.4 V full scale about VCM; about 111 kOhm to each virtual ground and 400 kOhm into the summer |
+| VREF | input | DAC and ladder reference, 0.5 V above VSSA |
+| VCM | input | Common mode of the input and of both integrators, 0.45 V |
+| EN | input | High enables the references and OTAs; the integrators are held for about 1 us after it rises |
+| CLK | input | 2 MHz, 50% duty |
+| C0 | input | High during cycle 0 of each conversion, from giar_ctrl, changed on the CLK fall |
+| BIT | output | Loop decision of the current cycle, from the DAC flop, changed after the CLK fall |
+| TH0 to TH6 | output | Flash thermometer code, held from the CLK fall in cycle 0 to the next one |
+
+## Ports and registers of giar_ctrl
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk | 1 | input | The macro's CLK |
+| rst_n | 1 | input | Asynchronous reset, low active |
+| en | 1 | input | The macro's EN |
+| bit_in | 1 | input | BIT of the macro, sampled on the CLK rise |
+| therm | 7 | input | TH0 to TH6, sampled on the CLK rise of cycle 1 |
+| taps | 64 x 16 | input | Tap registers h[0] to h[63], signed, in steps of 1.526 uV |
+| levels | 8 x 16 | input | Level registers L[0] to L[7], signed, in steps of 1.526 uV |
+| c0 | 1 | output | To the macro's C0 |
+| cycle | 6 | output | Cycle counter, 0 to 63 |
+| chan | 1 | output | One clock from the CLK rise that starts cycle 0; the input multiplexer may switch there |
+| raw, code | 64, 3 | output | The last conversion's decisions (v[0] in raw[0], 1 for +1) and flash code, for calibration |
+| valid | 1 | output | raw and code are new; suppressed for the start-up conversion after en rises |
+| result | 16 | output | Signed result in steps of 12.2 uV (full scale over 2^16), saturated |
+| result_valid | 1 | output | result is new, one clock after valid |
+
+The result is the sum of the taps (each with the sign of its decision) and the level of the flash
+code, in steps of 1.526 uV, rounded half up to the 12.2 uV result step and saturated to 16 bits.
+The tap and level steps are an eighth of the result step, because rounding the coefficients to
+the result step itself cost 0.7 to 1.7 dB of SNDR at the loop's quantization floor.
+
+## Conversion timing
+
+| When | Event |
+|---|---|
+| CLK rise, cycles 1 to 63 | the loop comparator decides v[n] |
+| CLK high | C_D charges to VREF |
+| CLK fall | the DAC flop takes the decision, BIT changes, and the discharge of C_D into integrator 1 starts about 1 ns later |
+| CLK rise that starts cycle 0 | the sampler holds x2; the integrators are reset about 8 ns later, until the CLK fall |
+| late in the high half of cycle 0 | v[0] = sgn(b u) is decided on the reset state |
+| CLK fall in cycle 0 | the reset ends, the DAC flop takes v[0], and the flash is strobed on the held residue |
+| CLK rise | giar_ctrl samples BIT; in cycle 1 it also samples the thermometer code |
+
+A conversion takes 64 cycles (32 us). The input is integrated for 63.5 cycles, from the reset's
+end. giar_ctrl raises valid with raw and code at the CLK rise that starts cycle 1 of the next
+conversion, and result_valid one clock later.
+
+## Calibration
+
+The taps and levels are fitted once in production by `python3 -m giar.fit RECORDS`, from one
+record for each of 128 known DC inputs: the input in volts, the 64 decisions from raw, and the
+flash code. The inputs lie evenly over ±0.38 V, each moved by up to 1 mV by a golden-ratio
+sequence (`giar.inputs.calibration_inputs`), so that the residue, which repeats every 0.3 to
+0.5 mV of input, is sampled at every phase. The fit solves linear least squares for
+
+- the design taps plus a cubic in the tap index (four terms),
+- the design levels times one scale, plus one offset,
+- a correction of its own for each flash code with at least four records, except two, which the
+  scale and offset fix.
+
+A code that never occurs keeps its level from the design shape, so the system stays well posed.
+The fit refuses a garbled record, fewer records than three times its parameters, a rank-deficient
+system and a condition number over 1e4, with an error that names the cause. It writes the 64 tap
+and 8 level register codes:
+
+    python3 -m giar.fit calibration.csv -o registers.txt
