@@ -265,7 +265,8 @@ vmid vmid 0 0.25
 irsense 0 rtop dc 1u ac 1
 xrcheck rtop 0 0 rppd w=1u l=429.2u
 
-.options gmin=1e-15
+* one gmin step takes more than the default 50 iterations at slow, as in the loops bench
+.options gmin=1e-15 itl1=500 itl2=500
 .control
 op
 let r_check = v(rtop) / 1u
@@ -388,7 +389,8 @@ def characterize(folder, header, netlist, corner, temp):
     result.update(summer_weights(folder, header, netlist))
     result.update({f"trip{k}": gain * trip_x2[k] for k in range(7)})
     figures = dict(path, ac_gain1=ac_gain1, ac_gain2=ac_gain2, noise_in1=float(np.sqrt(noise1)),
-                   resistor_noise_ratio=float(resistor_ratio), r_check=r_check, u_ref=float(u_ref))
+                   resistor_noise_ratio=float(resistor_ratio), r_check=r_check, u_ref=float(u_ref),
+                   trip_err_mv=trips["trip_err_mv"] if "trip_err_mv" in trips else float("nan"))
     return result, figures
 
 

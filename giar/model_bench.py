@@ -55,10 +55,13 @@ def sine(count=RECORD, periods=PERIODS):
 
 
 def noise_per_conversion(model_params):
-    """Input-referred rms of one conversion from the white input noise density: the triangular
-    weighting passes about 4/(3N) of each cycle's noise, whose bandwidth is 1/(2T)."""
-    per_cycle = model_params["noise_in"] * np.sqrt(1 / (2 * design.T))
-    return per_cycle * np.sqrt(4 / (3 * design.N))
+    """Input-referred rms of one conversion from the input noise density and from the DAC's kT/C:
+    the triangular weighting passes about 4/(3N) of each cycle's noise, whose bandwidth is 1/(2T)."""
+    weight = np.sqrt(4 / (3 * design.N))
+    inputs_part = model_params["noise_in"] * np.sqrt(1 / (2 * design.T)) * weight
+    u_ref = model_params["dac_step"] / (model_params["in_gain"] * design.T)
+    dac_part = model_params["dac_ktc"] * u_ref * weight
+    return inputs_part, dac_part
 
 
 def main(argv):
@@ -73,7 +76,13 @@ def main(argv):
         print(f"param_{name} = {model_params[name]:.6g}")
     for name, value in figures.items():
         print(f"block_{name} = {value:.6g}")
-    print(f"noise_uv = {1e6 * noise_per_conversion(model_params):.3f}")
+    inputs_part, dac_part = noise_per_conversion(model_params)
+    print(f"noise_inputs_uv = {1e6 * inputs_part:.3f}")
+    print(f"noise_dac_uv = {1e6 * dac_part:.3f}")
+    print(f"noise_uv = {1e6 * np.hypot(inputs_part, dac_part):.3f}")
+    if not np.isfinite(figures["trip_err_mv"]):
+        raise characterize.CharacterizeError("the trips deck printed no trip_err_mv")
+    print(f"trip_err_mv = {figures['trip_err_mv']:.4f}")
 
     periods = PERIODS if args.record == RECORD else next(p for p in range(args.record // 80, 1, -1)
                                                           if all(p % q for q in range(2, p)))
