@@ -47,7 +47,7 @@ converter: cosim layout
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
 .PHONY: crossed mismatch offset-shift logic rnm-check
-CROSSED_CORNERS = ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs
+CROSSED_CORNERS ?= ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs ff_hot_low ss_rc_bcs ff_rc_wcs
 CROSSED_BENCHES = loops start offset flash trips timing
 CROSSED_JOBS ?= 2
 crossed: cosim
