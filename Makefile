@@ -38,7 +38,7 @@ sim: cosim layout
 	signoff sim benches/converter.toml convert_deck --corner tt --out build/signoff/convert_deck
 
 # the converter with the production fit made on transistor conversions of the calibration inputs, at
-# one corner: 141 conversions in 13 chains, about 21 CPU hours (CONVERTER_JOBS chains at once)
+# one corner: 277 conversions in 13 chains, about 46 CPU hours (CONVERTER_JOBS chains at once)
 CORNER ?= tt
 CONVERTER_JOBS ?= 8
 converter: cosim layout

@@ -91,7 +91,7 @@ conversion, and result_valid one clock later.
 ## Calibration
 
 The taps and levels are fitted once in production by `python3 -m giar.fit RECORDS`, from one
-record for each of 128 known DC inputs: the input in volts, the 64 decisions from raw, and the
+record for each of 256 known DC inputs: the input in volts, the 64 decisions from raw, and the
 flash code. The inputs lie evenly over ±0.38 V, each moved by up to 1 mV by a golden-ratio
 sequence (`giar.inputs.calibration_inputs`), so that the residue, which repeats every 0.3 to
 0.5 mV of input, is sampled at every phase. The fit solves linear least squares for
