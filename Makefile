@@ -21,13 +21,13 @@ rtl-test:
 
 # what CI runs; the pending list is printed whatever the verdict
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The configurations run side by side and share the cores, seven for the macro and one for the
+# The configurations run side by side and share the cores, five jobs for the macro and one for the
 # flash, because each would otherwise take every core; each log is printed whole once both have
 # ended.
 test: cosim layout unit rtl-test
 	@mkdir -p build
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	case $$name in giar) cores=7;; *) cores=1;; esac; \
+	case $$name in giar) cores=5;; *) cores=1;; esac; \
 	( signoff run $$config -j $$cores > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & done; wait; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; done; \
