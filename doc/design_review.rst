@@ -267,3 +267,50 @@ Its findings and their cover:
      - moderate
      - None yet; a slower discharge trades against the charge left on C_D.
      - converter bench (peak_x1p_v, peak_x1n_v); listed in ``signoff/pending``.
+   * - M8
+     - A converter bench beside the convert deck at every corner does not fit a CI bound near an
+       hour, and a command bench's own ngspice runs take one of signoff's jobs each, so 23
+       processes could share 8 cores.
+     - serious
+     - One command bench, convert, carries every converter row: three chains a corner of three
+       conversions each, started with the block runs of the model beside them; the Makefile
+       gives the macro's signoff run five jobs.
+     - README, Simulation time: each bench's wall time and the run's CPU time.
+   * - M9
+     - A fit of every tap is rank deficient at tt and slow, where codes 0 and 7 never occur, and a
+       CI fit unlike the production fit would judge a procedure the product never uses.
+     - serious
+     - One production fit in ``giar.fit`` (256 jittered inputs, design taps plus a cubic, a level
+       scale and offset, per-code corrections) serves the product, the model bench, the convert
+       bench and ``make converter``; a code that never occurs keeps its design level. dc_error
+       then includes the model's gap to the transistors.
+     - ``giar/tests/test_fit.py`` and ``test_fit_cli.py``; convert bench at tt, slow and fast.
+   * - M10
+     - Six transistor inputs cannot land on a residue peak under 0.1 mV wide, so loop_bounded
+       alone reads low (0.211 on transistors at tt against the model's 0.350).
+     - serious
+     - The convert bench also prints the loop model's dense-sweep largest residue scaled by the
+       largest transistor-to-model ratio of the held residue (row model_residue, 0.8).
+     - convert bench at tt, slow and fast; ``giar/tests/test_converter.py``.
+   * - M11
+     - One stop in about 90 conversions fails about one CI landing in four.
+     - serious
+     - The slow chain that stopped at 63.5023 us is a regression deck (``make stopped-chain``);
+       the cause, the loop comparator regenerating past the grid's fine points at slow, is
+       covered by a finer grid up to 4 ns after each rise. A chain that still stops is rerun
+       once with its grid 50 ps later, counted by the row convert_reruns (at most one).
+     - ``make stopped-chain``; convert bench.
+   * - M12
+     - Three rows that bind at every corner (dc_error, loop_bounded, model_agreement) were not
+       judged in CI.
+     - serious
+     - The convert bench judges them at tt, slow and fast.
+     - convert bench.
+   * - M13
+     - The model row at slow had under 1 dB over the ideal loop before noise and rounding.
+     - serious
+     - The model bench prints the SNDR with noise on and off and with unrounded coefficients;
+       the calibration count was raised to 256, and the tap and level registers got three bits
+       below the result step. The row stays missed at slow (pending, with its attempts).
+     - model bench at tt, slow and fast.
+
