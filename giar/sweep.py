@@ -79,6 +79,13 @@ def main(argv):
     print("choice:")
     describe(choice, chosen)
 
+    print()
+    print("production fit on the ideal loop (256 calibration inputs):")
+    for corner in design.RC:
+        exact, rounded, check = tuning.production_figures(corner)
+        print(f"{corner}: SNDR {exact:.2f} dB exact, {rounded:.2f} dB in the registers "
+              f"(rounding {exact - rounded:.2f} dB); checks within {1e3 * check:.3f} mV after the endpoint line")
+
     misses = tuning.limits(chosen)
     ratio = max(r["residue_ratio"] for r in chosen["corners"].values())
     print(f"design residue ratio = {ratio:.3f} (at most {tuning.RATIO_LIMIT})")

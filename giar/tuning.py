@@ -446,3 +446,23 @@ def design_carries_choice():
     chosen = flash_for(CHOICE, CHOICE_RESIDUE)
     return (built == CHOICE and flash.residue == chosen.residue
             and np.allclose(flash.shape, chosen.shape) and np.allclose(flash.level_shape, chosen.level_shape))
+
+
+def production_figures(corner):
+    """The production fit on the ideal loop at a corner: SNDR with exact and with rounded
+    coefficients, and the largest check error after the endpoint line."""
+    loop = model.Loop(corner)
+    chosen = inputs.calibration_inputs()
+    v, x2 = loop.convert_many(chosen)[:2]
+    codes = model.flash_codes(x2)
+    result = fit.fit([(u, v[i], int(codes[i])) for i, u in enumerate(chosen)])
+    sine = sine_inputs()
+    sine_v, sine_x2 = loop.convert_many(sine)[:2]
+    sine_codes = model.flash_codes(sine_x2)
+    exact = sndr_db(sine, sine_v @ result["exact_taps"] + result["exact_levels"][sine_codes])
+    rounded = sndr_db(sine, sine_v @ result["taps"] + result["levels"][sine_codes])
+    checks = np.array(inputs.CHECK_INPUTS)
+    check_v, check_x2 = loop.convert_many(checks)[:2]
+    estimates = check_v @ result["taps"] + result["levels"][model.flash_codes(check_x2)]
+    return exact, rounded, float(np.max(np.abs(fit.endpoint_error(checks, estimates))))
+

@@ -4,10 +4,11 @@ Giar is an extended-range incremental ADC macro for the general-purpose analog f
 IHP SG13G2 microcontroller. It converts one multiplexed differential channel of ±0.4 V full scale
 at 31.25 kS/s from a 1.08 to 1.32 V supply over -40 to 85 C. A second-order continuous-time CIFF
 loop with a single-bit switched-capacitor-resistor DAC runs 64 cycles of a 2 MHz clock, then a
-3-bit flash digitizes the second integrator's residue. An FIR combiner adds 64 taps of the
-bitstream and one reconstruction level for each flash code. The taps and levels are register
-pins, fitted in production by least squares from conversions of known DC inputs; that fit is the
-only calibration.
+3-bit flash digitizes the second integrator's residue. An FIR combiner in the conversion control
+(giar_ctrl) adds 64 taps of the bitstream and one reconstruction level for each flash code. The
+taps and levels are register pins, fitted in production by least squares from conversions of
+known DC inputs (`python3 -m giar.fit`); that fit is the only calibration. `doc/datasheet.md` is
+the reference manual.
 
 ```
  INP/INN --R_in--+--> INT1 --x1--+--> INT2 --x2--+--> sampler --> FLASH (7 StrongARM, rppd ladder) --> THERM[6:0]
@@ -18,7 +19,7 @@ only calibration.
                  |                         v
             SCR DAC <-- DAC flop (CLK fall) <-- StrongARM --> BIT
                  ^
-                VREF                      giar_ctrl: sequencer, raw readout (FIR combiner to come)
+                VREF                      giar_ctrl: sequencer, raw readout, FIR combiner
 ```
 
 ## Results
@@ -76,11 +77,14 @@ Converter bench.
 
 | Command | What it does |
 |---|---|
-| `make sim` | One transistor run of the convert bench at tt: three conversions through the whole macro with giar_ctrl in d_cosim, printing each result's flash code and its error with the design coefficients |
 | `make test` | What CI runs: builds the d_cosim module and the flash layout, runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` (`giar.toml` and `giar_flash.toml`), and prints `signoff/pending` |
+| `make sim` | The plain convert deck at tt: three conversions through the whole macro with giar_ctrl in d_cosim, decoded with the design coefficients (outside CI) |
 | `make layout` | Draws the flash comparator and its ladder into `build/gds` with `layout/giar_flash.py` |
 | `make sweep` | Dense residue sweep of the loop model at every corner and the search for the loop coefficients (recorded below); `ARGS=--recorded` judges the recorded choice alone |
-| `make converter` | The converter bench at one corner (`CORNER=tt` by default): 39 back-to-back transistor conversions in eight chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time |
+| `make converter` | The convert bench at one corner (`CORNER=tt` by default) with the production fit made on transistor conversions of the 256 calibration inputs, and the memory pair: 277 conversions, about 46 CPU hours |
+| `make stopped-chain` | The converter chain that once stopped with a time step too small, at slow to just past the stop; it fails if the transient stops |
+| `make model-long` | The model's long records at tt, slow and fast (4096-point DC sweep with INL and DNL, 16384-conversion spectrum), then the datasheet's plots (needs matplotlib, `PYTHON=...`) |
+| `make flow` | giar_ctrl through the kit's stock OpenROAD flow, with setup and hold slack at slow and fast and the violations |
 | `make crossed` | Each block's shortest bench at the crossed corners of `benches/crossed.toml`; results in `doc/crossed_corners.md` |
 | `make mismatch` | The offset and flash benches with 200 mismatch samples each |
 | `make offset-shift` | The offset bench on a copy of the OTA with 2 mV in series with one input gate, and without it |
@@ -174,45 +178,93 @@ gained at most a fifth or stopped a run (`doc/failures.md`), so the target of 3 
 conversion is missed. The converter bench (39 conversions a corner) therefore stays out of CI,
 its rows are pending, and `make converter` runs it at one corner.
 
-## Converter bench
+## Convert bench
 
-The converter bench runs back-to-back conversions in eight chains, one ngspice run each, with a
-settling conversion at the head of every chain. It fits the taps and levels on 24 calibration
-inputs with a constant, a slope and a curvature in the tap index, a level scale, an offset and,
-where a code has enough points, its own level correction. It then reads the five check inputs
-after the endpoint line (dc_error), the largest residue over every input (loop_bounded), the
-peak of each integrator output per side in the checks that follow full scale of the other sign,
-and the memory figure, the difference between two conversions of the same check input after
-predecessors that end in opposite decisions.
+The convert bench (`giar/converter.py`) is one command bench that judges the whole converter on
+transistors at tt, slow and fast. Its three chains, each one ngspice run of back-to-back
+conversions with giar_ctrl in d_cosim, start at once: +0.4 V then the checks -0.36 and 0.011 V,
+-0.4 V then 0.37 and -0.18 V, and 0 V then 0.19 V and the loop model's worst-residue input of
+that corner. The first conversion of each chain only settles, as giar_ctrl marks the first
+conversion after enable invalid, and the two full-scale openings put a check of the other sign
+right behind full scale. Beside the chains the bench characterizes the blocks at the same corner
+with the model bench's own code, makes the production fit on the model's conversions of the 256
+calibration inputs (noise on), and has the model convert the same check inputs. It then decodes
+the transistor bits and the model's with the same registers and prints:
 
-| Run | Conversions | CPU s each | dc_error (mV) | Memory (mV) | residue_ratio | x1 peak per side (V) | Verdict of the command |
-|---|---|---|---|---|---|---|---|
-| tt, commit aa9852c, three chains, 12 calibration inputs | 22 | 567 | 1.232 | not run | 0.235 | 0.364 | exit 1, memory pair ended alike |
-| slow, commit aa9852c, as above | 22 | 584 | 2.020 | not run | 0.172 | 0.327 | exit 1, as above |
-| tt, commit 0b3014c, five chains, 12 calibration inputs | 24 | 587 | 1.029 | 1.221 | 0.235 | 0.364 | exit 1, no model_gap_mv |
-| tt, commit 9924cd4, curvature fit, 24 calibration inputs | 39 | not printed | 0.644 | 0.049 | 0.251 | 0.364 | chain 0 stopped at 161.077 us; figures from the other 38 conversions |
-| tt, commit e1759ef, OTAs cleared in reset | 39 | 587 | 0.105 | 0.000 | 0.211 | 0.352 | exit 1, no model_gap_mv |
+| Figure | What it is | Row |
+|---|---|---|
+| dc_error_mv | largest error of the five checks on transistors after the endpoint line, with the registers fitted on the model, so it includes the model's gap to the transistors | dc_error (1 mV) |
+| model_gap_mv | largest difference between the transistor and the model results of the five checks, same registers | model_agreement (2 mV) |
+| residue_ratio | largest held residue over every transistor conversion, over the flash's resolved half range | loop_bounded (0.8) |
+| model_residue_ratio | model figure: the loop model's dense-sweep largest residue at the corner times the largest transistor-to-model ratio of the held residue over the bench's inputs | model_residue (0.8) |
+| error_mv, power_uw | the two full-scale checks decoded with the design coefficients; power over the converted conversions | function_tt, power_tt (tt only) |
+| x1_peak_v | largest excursion of x1p or x1n from VCM in any conversion | x1_swing (0.3 V) |
+| wrong_decisions, therm_mismatches | loop decisions against the summer input by more than 20 mV, and flash codes outside the held residue's bin by more than 20 mV | loop_decisions, therm_bins (0) |
+| reruns | chains rerun after a stop, with every clock-timed grid of the fixture 50 ps later | convert_reruns (at most one) |
+| bit_setup_ns, bit_hold_ns, therm_hold_ns | least time BIT and THERM hold their levels around the edges at which giar_ctrl samples them | bit_window, bit_hold, therm_hold (20 ns) |
 
-The runs on 0b3014c and later were made on 2026-12-21 with eight ngspice runs side by side on
-8 cores. Two faults were found in them. The fit without a curvature term left 0.68 mV rms on its
-calibration inputs. And each integrator left the cycle-0 reset holding about 1.7% of the previous
-conversion's final output, because the OTA's class-AB sink gates and first-stage outputs keep
-that level for microseconds while its input and output pairs are shorted; the reset now
-equalizes both, and the residue after reset fell to 0.02% of the previous output. The x1 peak
-per side stays above 0.3 V: x1 follows the virtual grounds in every DAC discharge, by 0.15 to
-0.2 V per side, before the OTA responds. Slow and fast have not been run on the present circuits.
+Because the registers come from the model, dc_error includes the model's gap to the transistors;
+`make converter` makes the same fit on transistor conversions of the calibration inputs instead
+(277 conversions, about 46 CPU hours, not run yet).
 
-`make mismatch` ran the flash bench with 200 samples at tt on the circuits of commit 3ed462d (unchanged through aa9852c): 5.49 mV sigma on the
-extracted comparator (limit 8 mV). Its offset bench with 200 samples, about 6 CPU hours, was not
-run.
+The first run of the bench, at tt on commit 5dda8ce, read dc_error 0.078 mV, model_gap 0.488 mV,
+residue_ratio 0.200, model_residue_ratio 0.398 (transistor-to-model ratio 1.138), error 5.51 mV,
+power 186.46 uW, no wrong decision, no THERM mismatch and no rerun, and an x1 peak of 0.364 V per
+side, over the row. Its three chains took 30 CPU minutes each.
 
-In the CI run of commit a803c7d the benches of `signoff/giar.toml`, on seven cores, ended,
-counted from the start of its `signoff run`, after: offset (30 samples) 10.1 minutes, flash (30
-samples) 12.7, loops 13.5, start 13.7, timing 16.0, trips 19.2 and convert (tt, slow and fast)
-43.2; the planted fault took 1.3 minutes more. `signoff/giar_flash.toml`, beside it on one core,
-took 24.2 minutes. The whole CI run took 45.6 minutes, 34 s over the 45 allowed. The convert runs
-at slow and fast, about 30 CPU minutes each, started about 14 minutes in, behind the benches
-at tt and their mismatch samples.
+Earlier runs of the former converter bench (`make converter` before the model existed, fitted on
+24 transistor calibration inputs) read dc_error 1.232, 1.029, 0.644 and 0.105 mV at tt as the fit
+and the integrators' reset were mended (commits aa9852c, 0b3014c, 9924cd4 and e1759ef), and a
+memory figure of 0.000 mV on e1759ef; `doc/failures.md` has them.
+
+## Real-number model
+
+`model/giar_model.sv` is the converter as equations in SystemVerilog, run in Icarus with giar_ctrl
+clocking it: both integrators with the gain loss and output lag of their OTAs, the DAC's charge
+with its delay and time constant, the summer weights, the comparator, the sampler gain, the seven
+trip points, and noise. Between clock and DAC events it advances each state by the exact solution
+of its linear equations. The model bench (`giar/model_bench.py`) takes every parameter from block
+runs at its corner (`giar/characterize.py`, through signoff's header and netlist):
+
+| Runs | Parameters |
+|---|---|
+| both integrators, the DAC and the summer through two twelve-cycle conversions with the loop model's decisions, least squares over every cycle | input gain, whole DAC step, the summer's feedback into the input node, integrator 2's gain, the DAC charge's centroid; the charge left on C_D gives its time constant |
+| AC of each integrator in its loading at 1 kHz and 1 MHz | gain loss and output lag |
+| DC of the summer | b, a1, a2 |
+| the trips deck | sampler gain and trip points |
+| .noise of each integrator from 5 to 50 kHz, and of one input-size rppd against 4kTR | input-referred density (the first OTA's share scaled by 1 + U_ref/VREF, which C_D returns every cycle), x1 density; the bench fails if the resistor makes less than 0.8 or more than 1.25 of its thermal noise |
+
+The noise is an estimate from .noise plus the DAC's kT/C (2kT/C_D per charge), applied in the
+transient as a seeded sequence, because devices are silent in a transient. The bench fits the
+production registers on the model's conversions of the calibration inputs and prints the SNDR of
+a coherent -6 dBFS sine of 1024 conversions (13 periods) with noise (sndr_db), without it
+(sndr_quiet_db), and with unrounded coefficients (sndr_exact_db), the noise by part and the trip
+error. `make rnm-check` holds the model with ideal blocks to the loop model: 200 of 200 decisions
+equal at every corner and the residue within 0.02 mV.
+
+## Production fit
+
+One fit procedure, `giar.fit`, serves the product, the model bench, the convert bench and
+`make converter`. It takes one record for each of 256 calibration inputs, evenly over ±0.38 V and
+each moved by up to 1 mV by a golden-ratio sequence, and fits the design taps plus a cubic in the
+tap index, the design levels times one scale plus an offset, and a correction for each code with at
+least four records but two. The result is rounded to 16-bit tap and level registers in eighths of
+the 16-bit result's step. On the ideal loop the rounding cost 0.05 to 0.15 dB against 0.7 to 1.7 dB
+with coefficients in whole result steps, and the checks stayed within 0.18 mV after the endpoint
+line at every corner. On the model with the slow corner's parameters the count of inputs mattered:
+128 gave 67.0 dB, 256 gave 67.9 dB and 1024 no more. `python3 -m giar.fit RECORDS -o REGISTERS`
+writes the registers; tests/cases holds records made from the loop model and a garbled set.
+
+## Conversion control
+
+giar_ctrl adds one tap a cycle to its sum as each decision arrives and the level of the flash
+code once the code is taken, and presents the 16-bit result one clock after the raw readout. The
+logic bench (`giar/logic_bench.py`) runs giar_ctrl around the real-number model in Icarus with
+the design registers and with random full-range ones, DC inputs to ±1.03 times full scale and a
+noisy sine, and enable dropped in and out of cycle 0, and compares every result with
+`decode.result_code` of the same bits; it also checks chan, valid after enable and result_valid,
+and runs giar_ctrl's reset test for unknown outputs. The flow script (`flow/`) takes giar_ctrl
+through the kit's stock OpenROAD flow and times it at slow and fast with a 5% derate.
 
 The tools used are ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3 with NumPy, and pytest for the unit tests.
