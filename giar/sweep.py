@@ -13,7 +13,7 @@ from giar import design, tuning
 
 def table(rows):
     print("| Corner | Loop | Largest residue (V) | At input (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) "
-          "| SNDR, reduced fit (dB) | SNDR, full fit (dB) | SNDR, 12 inputs, registers (dB) |")
+          "| SNDR, reduced fit (dB) | SNDR, full fit (dB) | SNDR, production fit, registers (dB) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for corner in design.RC:
         for label, report in rows:

@@ -9,8 +9,6 @@ from giar import design, fit, inputs, model
 AMPLITUDE = 0.5 * design.FULL_SCALE
 SINE_POINTS = 4000
 CALIBRATION_POINTS = 8000
-# as many inputs as the transistor converter bench calibrates on
-FEW_POINTS = inputs.CALIBRATION_COUNT
 
 # flash sizing
 DENSE_POINTS = model.DENSE_POINTS
@@ -143,13 +141,6 @@ def sndr_db(inputs_v, estimates, amplitude=AMPLITUDE):
     return float(10 * np.log10(amplitude ** 2 / 2 / np.mean(error ** 2)))
 
 
-def calibration_inputs(loop, flash, count=FEW_POINTS, candidates=1601):
-    """inputs.calibration_inputs() for any loop and flash."""
-    grid = inputs.candidate_grid(candidates)
-    codes = model.flash_codes(loop.convert_many(grid)[1], flash.thresholds)
-    return np.array(inputs.spread(grid, codes, count))
-
-
 class Conversions:
     """Decisions and residues of one loop at one corner for the sine, its calibration set and the
     transistor benches' twelve inputs; the codes follow from the flash."""
@@ -214,8 +205,8 @@ def full_fit(records):
 def judge(conversions, flash, few=False):
     """SNDR at -6 dBFS with the reduced and the full fit (None where fit.fit refuses the set).
 
-    With few, the reduced fit is also made as on transistors: twelve calibration inputs and taps
-    and levels rounded to the registers.
+    With few, the production fit is also made: its calibration inputs, and taps and levels
+    rounded to the registers.
     """
     design_taps, design_levels = design_coefficients(conversions.candidate, flash)
     records = conversions.records(flash)
@@ -226,7 +217,7 @@ def judge(conversions, flash, few=False):
         result["reduced"] = None
     result["full"] = conversions.sndr(flash, *full_fit(records))
     if few:
-        chosen = calibration_inputs(conversions.loop, flash)
+        chosen = np.array(inputs.calibration_inputs())
         try:
             fitted = fit.fit(conversions.records(flash, chosen), design_taps, design_levels)
             result["few"] = conversions.sndr(flash, fitted["taps"], fitted["levels"])
