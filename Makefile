@@ -43,7 +43,7 @@ converter: cosim layout
 	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
-.PHONY: crossed mismatch offset-shift
+.PHONY: crossed mismatch offset-shift stopped-chain
 CROSSED_CORNERS = ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs
 CROSSED_BENCHES = loops start offset flash trips timing
 CROSSED_JOBS ?= 2
@@ -76,6 +76,11 @@ offset-shift:
 	--out build/signoff/offset_shift_none
 	@for out in offset_shift offset_shift_none; do for bench in offset offset_probe; do echo "$$out $$bench:"; \
 	grep -E '^[a-z0-9_]+ = [-+0-9]' build/signoff/$$out/spec/$$bench/tt/run.log; done; done
+
+# the converter chain that once stopped with a time step too small, run to just past the stop at
+# slow (about 16 CPU minutes); it fails if the transient stops
+stopped-chain: cosim layout
+	signoff sim benches/regression.toml stopped_chain --corner slow -j 1 --out build/signoff/stopped_chain
 
 # dense residue sweep of the loop model at every corner, and the search for the loop coefficients
 # (about eight CPU minutes, or seconds with ARGS=--recorded); numpy is held to one thread

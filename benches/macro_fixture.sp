@@ -22,16 +22,19 @@ rrst rst_src rst_n 1k
 
 * Time-step grid. The points of these sources, which drive nothing of the macro, are breakpoints,
 * and ngspice takes the first step after a breakpoint at a tenth of the gap to the next one. With
-* points every 0.2 ns in the first ns after each clock edge and every 0.5 ns up to 3 ns after a
-* rise and 4 ns after a fall, the cells that switch there are taken in steps of 20 to 200 ps. In
+* points every 0.2 ns in the first ns after each clock edge, every 0.25 ns up to 4 ns after a rise
+* and every 0.5 ns up to 4 ns after a fall, the cells that switch there are taken in steps of 20 to
+* 200 ps. The rise keeps the finer points to 4 ns because at slow the loop comparator is strobed
+* about 1.3 ns after it and regenerates until 2.1 to 3.7 ns, the longest for the smallest inputs. In
 * larger steps the kit's OSDI transistor models, which have no voltage limiting, let the Newton
 * iteration through a switching flop or latch diverge to NaN about once in a few hundred clock
 * edges, and the run stops with a time step too small. The grid runs 50 ps behind the clock,
 * because a grid point on a clock corner stopped a run at that corner. A second grid, once per
 * 32 us conversion, covers 50 to 120 ns after the cycle-0 rise, where the cycle-0 decision is
 * strobed at every corner.
-vgrid grid 0 pwl(0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 250n 0 250.2n 0
-+ 250.4n 0 250.6n 0 250.8n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 500n 0)
+vgrid grid 0 pwl(0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0 2.25n 0 2.5n 0
++ 2.75n 0 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 250n 0 250.2n 0 250.4n 0 250.6n 0 250.8n 0 251n 0 251.5n 0
++ 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 500n 0)
 + r=0 td=500.05n
 rgrid grid 0 1k
 vgrid0 grid0 0 pwl(0 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 54n 0 54.5n 0 55n 0

@@ -46,8 +46,9 @@ def input_source(name, inputs, sign):
     return f"v{name} {name}_src 0 pwl({pwl})"
 
 
-def deck(inputs, header, netlist):
-    stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
+def deck(inputs, header, netlist, stop=None):
+    if stop is None:
+        stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
     return f"""giar converter chain
 .include {header}
 .include {netlist}
@@ -73,7 +74,8 @@ wrdata waves.txt {" ".join(SAVED)}
 """
 
 
-def simulate(index, inputs, folder):
+def transient(index, inputs, folder, stop=None):
+    """Runs one chain's deck, and refuses a stopped transient or a controller that did not load."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     header = os.environ["SIGNOFF_HEADER"]
@@ -81,7 +83,7 @@ def simulate(index, inputs, folder):
     # ngspice does not expand $ROOT in an included file, so the controller goes in as a copy
     controller = (ROOT / "rtl/giar_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "giar_ctrl_cosim.spice").write_text(controller)
-    (folder / "chain.sp").write_text(deck(inputs, header, netlist))
+    (folder / "chain.sp").write_text(deck(inputs, header, netlist, stop))
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -94,7 +96,11 @@ def simulate(index, inputs, folder):
                        ("co-simulator", "d_cosim did not load giar_ctrl")):
         if sign in log_text:
             raise RuntimeError(f"chain {index}: {what}, see {folder}/ngspice.log")
-    return conversions(waves.read_wrdata(folder / "waves.txt"), inputs)
+    return waves.read_wrdata(folder / "waves.txt")
+
+
+def simulate(index, inputs, folder):
+    return conversions(transient(index, inputs, folder), inputs)
 
 
 def conversions(data, inputs):

@@ -93,5 +93,6 @@ block.
 | A larger largest step (tmax 25 ns) stopped the 17 us copy at 64 ns, during the supply ramp; tmax 15 ns ran but saved only 4% of the time points and 2% of the iterations | Latches settling on the ramp in long steps; between clock edges the steps are few anyway | tmax stays at 10 ns |
 | The CI run of commit 047833e stopped the tt convert deck with a time step too small at 252.13 ns, 1.1 ns after EN rose, with no node named; a 1.2 us copy of the deck stopped at the same point, and copies at slow and fast ran | The EN rise, where the enable buffers and the bias cells start while the OTAs sit in their start-up reset, had no grid, so ngspice took it in long steps | A third grid in `benches/macro_fixture.sp`, every 0.1 ns for 2 ns after EN rises, every 0.25 ns to 6 ns, and every 0.2 ns for 2 ns after the control logic's reset is released; the 1.2 us tt copy and the timing bench at tt then ran |
 | Three more attempts on the 3-minute target, each on a 12 us copy of the tt convert deck (23 cycles after the supply ramp), side by side with other jobs: the KLU solver; no grid; chgtol raised from 1e-14 to 1e-13 and to 1e-12 | `rusage` of the reference copy: 24,859 Newton iterations in 7,155 time points (247 accepted points a cycle, 173 of them within 4 ns of a clock edge), and 204 of its 231 analysis seconds in loading the matrix, 8.2 ms an iteration for 722 compact-model instances (657 of them PSP transistors); factoring took 13 s. KLU cut factoring to 9 s and the run by 4%. Without the grid the run took 4,602 accepted points but rejected 1,011 and needed 27,107 iterations, 13% more time. A diagnostic copy without the seven extracted flash comparators (246 instances) cut the load time by a quarter. chgtol 1e-13 cut the iterations by 22% and ran the whole tt deck (3.64 mV error, no wrong decision), but stopped the slow deck with a time step too small at 102 ns, during the supply ramp; chgtol 1e-12 changed 8 of 23 decisions at tt | None adopted. The time goes into evaluating the PSP transistors about 1,000 times a cycle, so 3 CPU minutes a conversion needs about a third of the Newton iterations of the present sequencing. The target stays missed at about 8.7 CPU minutes a conversion, and the converter bench stays outside CI |
+| `make converter` at slow on commit ccda81e lost one chain to a time step too small at 63.5023 us, 2.3 ns after the CLK rise of cycle 61 of its second conversion (trouble at node vref). The chain's deck from `giar/runner.py`, cut to 64 us, stops at the same instant on the circuits and fixture of that commit (`make stopped-chain`: 32,673 time points, 15.7 CPU minutes) | The loop comparator was still regenerating. With `set ngdebug` every retry reports node vref as NaN, but vref is the first node of the deck that no source fixes, and ngspice names the first node in that order that fails to converge, so a solution gone to NaN names vref whatever diverged. A copy of the deck saving every node from 63.45 us shows, at the last accepted point (2.3195 ns after the rise, after a 139 ps step), the comparator's latch outputs oa and ob at 0.33 and 0.69 V and moving at 0.7 and 0.9 V/ns, the set-reset latch's gates at their thresholds and 9.7 mV at the comparator input. At slow the strobe reaches the comparator 1.3 ns after the rise, and a copy of giar_cmp alone resolves 2.1 ns after the rise at 24 mV, 2.3 ns at 8 mV, 2.7 ns at 0.8 mV and reaches full swing by 3.7 ns at the smallest inputs. Beyond 1 ns after the rise the grid had points only every 0.5 ns (2.05 and 2.55 ns around the stop), so the next step, of up to 230 ps, took the end of the regeneration through both latch stages | Grid points every 0.25 ns from 1 to 4 ns after each rise, which hold the steps there to about 100 ps. The same deck then ran to 64 us (`make stopped-chain` on the circuits of commit ccda81e: 36,787 time points, 18.3 CPU minutes), 12% more time points per microsecond than before. The cycle-0 decision regenerates the same way but once per conversion, inside the second grid's 0.5 ns points, and is left as it is |
 | `make converter` at tt on commit a8caecc (before the new cycle timing) failed: chain 0 stopped with a time step too small at 224.50 us, 2 ns after a CLK rise (trouble at node xdut.xint1.nb), 1.15 us before its end, and the runner refused the chain; chains 1 and 2 ran whole (225.65 and 257.65 us). The first attempt had already failed on an unexpanded `$ROOT` | The 0.1 ns grid of that commit did not cover every switching edge; with one conversion lost, eleven calibration points could not carry the fit's four parameters | Rerun on the new timing (next row) |
 | `make converter` at tt on commit aa9852c ran all three chains whole (22 conversions, 567 CPU s each beside other jobs) but exited 1: both predecessors of the memory test ended in +1 | The memory pair is chosen from calibration inputs whose last decisions differ in the model, and the transistor loop ended both the same way | The pair is now the calibration inputs with the largest model summer input of each sign at the last decision (0.83 and -0.97 at tt); not rerun on transistors yet. The run read dc_error 1.232 mV (limit 1), residue_ratio 0.235 and an x1 peak of 0.364 V per side after full scale (limit 0.3 V), which stand in `signoff/pending` |
