@@ -46,7 +46,7 @@ converter: cosim layout
 	--out build/signoff/converter_$(CORNER)
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
-.PHONY: crossed mismatch offset-shift logic rnm-check
+.PHONY: crossed mismatch offset-shift logic rnm-check stopped-chain
 CROSSED_CORNERS ?= ss_hot_high ff_cold_low tt_rc_wcs tt_rc_bcs ff_hot_low ss_rc_bcs ff_rc_wcs
 CROSSED_BENCHES = loops start offset flash trips timing
 CROSSED_JOBS ?= 2
@@ -86,6 +86,11 @@ logic:
 
 rnm-check:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m giar.rnm
+
+# the converter chain that once stopped with a time step too small, run to just past the stop at
+# slow (about 16 CPU minutes); it fails if the transient stops
+stopped-chain: cosim layout
+	signoff sim benches/regression.toml stopped_chain --corner slow -j 1 --out build/signoff/stopped_chain
 
 # dense residue sweep of the loop model at every corner, and the search for the loop coefficients
 # (about eight CPU minutes, or seconds with ARGS=--recorded); numpy is held to one thread

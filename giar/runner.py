@@ -52,8 +52,9 @@ class ChainStopped(RuntimeError):
     pass
 
 
-def deck(inputs, header, netlist, shift=0.0):
-    stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
+def deck(inputs, header, netlist, stop=None, shift=0.0):
+    if stop is None:
+        stop = FIRST_CYCLE0 + len(inputs) * CONVERSION + 1.3 * design.T
     return f"""giar converter chain
 .include {header}
 .include {netlist}
@@ -80,8 +81,8 @@ wrdata waves.txt {" ".join(SAVED)}
 """
 
 
-def simulate(index, inputs, folder, shift=0.0):
-    """Runs one chain; returns its conversions and its power and timing figures."""
+def transient(index, inputs, folder, stop=None, shift=0.0):
+    """Runs one chain's deck, and refuses a stopped transient or a controller that did not load."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     header = os.environ["SIGNOFF_HEADER"]
@@ -89,7 +90,7 @@ def simulate(index, inputs, folder, shift=0.0):
     # ngspice does not expand $ROOT in an included file, so the controller goes in as a copy
     controller = (ROOT / "rtl/giar_ctrl_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "giar_ctrl_cosim.spice").write_text(controller)
-    (folder / "chain.sp").write_text(deck(inputs, header, netlist, shift))
+    (folder / "chain.sp").write_text(deck(inputs, header, netlist, stop, shift))
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -102,7 +103,12 @@ def simulate(index, inputs, folder, shift=0.0):
         raise ChainStopped(f"chain {index}: the transient stopped, see {folder}/ngspice.log")
     if "co-simulator" in log_text:
         raise RuntimeError(f"chain {index}: d_cosim did not load giar_ctrl, see {folder}/ngspice.log")
-    data = waves.read_wrdata(folder / "waves.txt")
+    return waves.read_wrdata(folder / "waves.txt")
+
+
+def simulate(index, inputs, folder, shift=0.0):
+    """Runs one chain; returns its conversions and its power and timing figures."""
+    data = transient(index, inputs, folder, shift=shift)
     return conversions(data, inputs), chain_figures(data)
 
 
