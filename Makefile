@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/giar.toml
 
-.PHONY: all cosim layout unit rtl-test test signoff sim sweep converter clean
+.PHONY: all cosim layout unit rtl-test test signoff sim sweep converter flow clean
 
 all: cosim
 
@@ -41,6 +41,10 @@ sim: cosim layout
 CORNER ?= tt
 converter: cosim layout
 	signoff sim benches/converter.toml converter --corner $(CORNER) --out build/signoff/converter_$(CORNER)
+
+# giar_ctrl through the stock ORFS flow into build/flow, timed at slow and fast
+flow:
+	flow/run_flow.sh
 
 # each block's shortest bench at the crossed supply and temperature corners and at both rc corners
 .PHONY: crossed mismatch offset-shift

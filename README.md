@@ -81,6 +81,7 @@ Converter bench.
 | `make layout` | Draws the flash comparator and its ladder into `build/gds` with `layout/giar_flash.py` |
 | `make sweep` | Dense residue sweep of the loop model at every corner and the search for the loop coefficients (recorded below); `ARGS=--recorded` judges the recorded choice alone |
 | `make converter` | The converter bench at one corner (`CORNER=tt` by default): 39 back-to-back transistor conversions in eight chains, the fit, and the rows dc_error and loop_bounded; outside CI for its run time |
+| `make flow` | giar_ctrl through the kit's stock OpenROAD flow (ORFS) into `build/flow`, the platform's DRC deck on its GDS, and the worst setup and hold slack of the routed block at slow and fast with a 5% derate |
 | `make crossed` | Each block's shortest bench at the crossed corners of `benches/crossed.toml`; results in `doc/crossed_corners.md` |
 | `make mismatch` | The offset and flash benches with 200 mismatch samples each |
 | `make offset-shift` | The offset bench on a copy of the OTA with 2 mV in series with one input gate, and without it |
