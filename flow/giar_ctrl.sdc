@@ -35,6 +35,13 @@ set system_inputs [get_ports {rst_n en}]
 set_input_delay -clock clk -max $outside $system_inputs
 set_input_delay -clock clk -min 0 $system_inputs
 
-set system_outputs [get_ports {cycle[*] chan bit_q therm_q[*] raw[*] code[*] valid}]
+# Taps and levels are register pins, loaded once after the fit and then held, so no CLK edge sees
+# them move. They keep the setup bound of the other inputs and have no hold check.
+set register_pins [get_ports {taps[*] levels[*]}]
+set_input_delay -clock clk -max $outside $register_pins
+set_input_delay -clock clk -min 0 $register_pins
+set_false_path -hold -from $register_pins
+
+set system_outputs [get_ports {cycle[*] chan bit_q therm_q[*] raw[*] code[*] valid result[*] result_valid}]
 set_output_delay -clock clk -max $outside $system_outputs
 set_output_delay -clock clk -min 0 $system_outputs

@@ -1,10 +1,8 @@
-# Timing of the routed block at one corner, which is the only one loaded: the SDC brings the
-# clock, the port delays and the 5% derate, and the parasitics come from OpenRCX.
-
 set corner $::env(CORNER)
 set results $::env(RESULTS)
 set out $::env(REPORT_DIR)
 
+# one corner per session
 read_liberty $::env(LIB_FILE)
 read_db $results/6_final.odb
 read_sdc $::env(SDC_FILE)
@@ -38,10 +36,36 @@ foreach port {bit_in therm[0]} {
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/$corner.electrical.rpt
 
+# Fanout is counted without the router's antenna diodes, which OpenSTA takes for loads and the
+# kit's limit of 8 does not cover.
+proc fanout_violators {limit} {
+  set violators 0
+  foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] in {POWER GROUND}} continue
+    set loads 0
+    foreach terminal [$net getITerms] {
+      if {[$terminal getIoType] eq "INPUT"
+          && [[[$terminal getInst] getMaster] getName] ne "sg13g2_antennanp"} {
+        incr loads
+      }
+    }
+    foreach port [$net getBTerms] {
+      if {[$port getIoType] eq "OUTPUT"} {
+        incr loads
+      }
+    }
+    if {$loads > $limit} {
+      puts "fanout of [$net getName]: $loads"
+      incr violators
+    }
+  }
+  return $violators
+}
+
 set setup [sta::worst_slack -max]
 set hold [sta::worst_slack -min]
 set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]
-                      + [sta::max_fanout_violation_count]}]
+                      + [fanout_violators 8]}]
 set antenna [check_antennas]
 
 set figures [open $out/$corner.txt w]

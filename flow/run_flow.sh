@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs giar_ctrl through the stock ORFS flow into build/flow, checks the GDS with the platform's
-# DRC deck and times the routed block at slow and fast, one corner at a time.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 

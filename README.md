@@ -143,6 +143,52 @@ and convert benches and the converter chains simulate the extracted cells.
 
 ![Flash comparator and ladder](doc/flash_layout.png)
 
+## Routed conversion control
+
+`flow/run_flow.sh` (`make flow`, and the bench flow of `signoff/giar.toml`) takes giar_ctrl
+through the kit's stock ORFS flow for ihp-sg13g2 into `build/flow`, from Yosys with its
+SystemVerilog front end (slang) to the routed GDS. The flow repairs setup and hold at the slow and
+fast corners together, with 0.1 ns of margin. The GDS is then checked with the platform's KLayout
+deck (sg13g2_minimal), and the routed block is timed in one OpenROAD session per corner with only
+that corner's Liberty loaded, OpenRCX parasitics scaled 11% up at slow and 11% down at fast, and
+the derate of 5% (early 0.95, late 1.05) that the SDC sets on cells and nets. The bench prints the
+worst setup and hold slack of the two corners and one violation count: router markers, DRC
+markers, antenna violations, and slew, capacitance and fanout violators, where fanout is counted
+without the router's antenna diodes, which OpenSTA takes for loads.
+
+The SDC (`flow/giar_ctrl.sdc`) has a 500 ns clock with 0.2 ns of setup and 0.05 ns of hold
+uncertainty. Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF.
+
+| Ports | Timed against | External delay |
+|---|---|---|
+| bit_in, therm | the CLK fall that launches them in the macro, sampled at the next rise | 230 ns late and -230 ns early, so that each is stable 20 ns before and after the sampling rise, the limit of the rows bit_window, bit_hold, therm_window and therm_hold |
+| c0 | launched at the CLK fall, taken by the macro's flop at the next rise | the same 20 ns before and after that rise |
+| rst_n, en, taps, levels | CLK rise, from the microcontroller | 100 ns (a fifth of the period) late, 0 early |
+| every other output | CLK rise, to the microcontroller | 100 ns late, 0 early |
+
+Taps and levels are loaded once after the fit and then held, so they have no hold check.
+
+Global routing takes 75% of Metal2 and 55% of Metal3 away (20% of Metal4 and Metal5), which moves
+the long wires from the register pins up and halves the detailed router's time. The tracks are on
+the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), the clock tree's clusters hold at most
+8 sinks, and the gaps are filled with sg13g2_fill_1 and sg13g2_fill_2 only. The deck's global
+density rules are switched off, because the block carries no fill and the flow has no Activ or
+GatPoly fill. They are met by the chip's fill and are not checked here.
+
+| Run | Setup slack, slow / fast (ns) | Hold slack, slow / fast (ns) | Violations | Wall time | CPU time |
+|---|---|---|---|---|---|
+| giar_ctrl.sv without the combiner (commit 21040d6) and the flow of commit 0264b37, `signoff sim signoff/giar.toml flow --corner tt`, one thread | 18.754 / 19.383 | 0.382 / 0.127 | 0 | 204 s | 210 s |
+| giar_ctrl.sv with the combiner (commit 2a14b6c) and the flow as it stands, the same command, one thread | 15.819 / 18.231 | 0.322 / 0.099 | 0 | 773 s | 768 s |
+| the same RTL, `FLOW_THREADS=2 flow/run_flow.sh` | 15.819 / 18.231 | 0.322 / 0.099 | 0 | 538 s | 804 s |
+
+With the combiner the block has 3298 cells besides fill (1540 buffers, most of them at the
+ports, and 214 flops) on a die of 389 um square. The worst setup path at
+slow runs from bit_in through the combiner's adder into its sum and leaves 15.8 ns of the 20 ns
+window. The runs with the combiner were made with other jobs on every core, and the detailed
+router took 6.9 of the 12.9 minutes on one thread and 3.3 minutes on two. The platform's larger
+deck (sg13g2_maximal, 153 s) found no marker on the GDS of the block without the combiner and has
+not been run on the combiner's.
+
 ## Simulating the macro
 
 The macro's decks (convert, timing and the converter chains) share `benches/macro_fixture.sp`:

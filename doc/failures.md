@@ -56,6 +56,9 @@ block.
 | The macro's operating point failed once the flash comparators clamp their tails | Latches and clamped tails with no defined state | Transistor runs of the macro start from zero with a supply ramp (uic) |
 | Deciding v[0] at the CLK fall of cycle 0 kept the DAC flop clock 2.8 to 3.5 ns behind every CLK fall, through six delay cells, and the strobe clock two cells behind every rise | v[0] was taken at the same fall that clocks the DAC flop | v[0] is strobed late in the high half of cycle 0, while both integrators are in reset: the reset rise is delayed once more by 208 kOhm and 433 fF and squared by two inverters, about 85 ns after the cycle-0 rise at tt and slow and 62 ns at fast. The DAC flop is clocked on the CLK fall itself and the strobe of cycles 1 to 63 follows clkb. Timing bench: resolved comparator to DAC flop clock 155.9, 155.3 and 188.0 ns, hold to reset 9.14, 11.96 and 7.05 ns, polarity to discharge 0.86, 1.14 and 0.71 ns at tt, slow and fast |
 | With that timing the timing bench stopped at slow 19.5 ns after the first clock rise, before the first conversion | The strobe of the first cycle after enable came while the integrators were still in their start-up hold with outputs near 0.77 V; the comparator's PMOS pairs were nearly off at ss and -40 C and had not resolved 18 ns later, by which time the steps had grown past the grid | The loop strobe is armed by the first cycle 0 after enable (a NAND latch set by q0 and cleared while EN is low); the slow run then finished |
+| The first DRC of the routed conversion control reported 15 markers, one for each global density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) | The block carries no fill, and the flow has metal fill only, with no Activ or GatPoly fill | The flow runs the deck with its density rules switched off, and the chip's fill must meet them |
+| With the combiner's register pins the detailed router took 14.8 of the flow's 20.4 minutes on one thread (`flow/run_flow.sh` on the giar_ctrl.sv of commit 2a14b6c), with 1063 markers after its first pass | About 1150 wires from the die edges to the combiner ran on Metal2 beside the cells' pins | Global routing takes 75% of Metal2 and 55% of Metal3 away, which left 612 markers after the first pass and 6.2 minutes of detailed routing in an ORFS run of the same configuration |
+| The routed combiner reported a fanout of 10 against the kit's 8 at both corners | OpenSTA counts the antenna diodes that the router adds as loads | The flow's report counts fanout without antenna diodes |
 
 
 ## Loop model and coefficients
