@@ -115,7 +115,7 @@ peaks inside ±0.3 V per side less a 10% guard, and the finest flash step at lea
 noise, against the first transistor design (k2 0.4, a1 3, a2 2, D 0.47 V, thresholds 0.17, 0.35
 and 0.80 of D):
 
-| Corner | Loop | Largest residue (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) | SNDR, reduced fit (dB) | SNDR, all taps fitted (dB) | SNDR, 12 inputs, register widths (dB) |
+| Corner | Loop | Largest residue (V) | residue_ratio | Peak x1 (V) | Peak x2 (V) | SNDR, reduced fit (dB) | SNDR, all taps fitted (dB) | SNDR, 12 inputs, 14-bit registers (dB) |
 |---|---|---|---|---|---|---|---|---|
 | tt | previous | 0.2217 | 0.377 | 0.444 | 0.222 | 67.35 | 68.04 | 64.12 |
 | tt | chosen | 0.2442 | 0.350 | 0.445 | 0.244 | 71.48 | 71.98 | 66.37 |
@@ -127,8 +127,13 @@ and 0.80 of D):
 The design residue ratio is 0.719. Peaks are differential, so the per-side swing stays near
 ±0.26 V. The 8001-point sweep recorded earlier for the first design read a ratio of 0.619 at fast;
 it missed the largest residue, which peaks within input ranges under 0.1 mV wide. Rounding the
-fitted coefficients to the 14-bit registers costs 0.7 to 1.7 dB at this floor, which the register
-format of the FIR combiner must address.
+fitted coefficients to registers in whole steps of the 16-bit result cost 0.7 to 1.7 dB at this
+floor, so the tap and level registers carry three bits below the result's step. With them, `make
+sweep ARGS=--recorded` on commit 69ac78d (39 CPU seconds) reads the production fit on the ideal
+loop at 71.70, 68.67 and 72.70 dB at tt, slow and fast in the registers, 0.08 dB or less under
+its unrounded coefficients, with the five check inputs within 0.051, 0.107 and 0.187 mV after the
+endpoint line. Its reduced-fit and full-fit columns, fitted on 8000 inputs, now use the cubic tap
+basis: 71.97, 68.81 and 74.67 dB reduced, 71.98, 68.87 and 74.62 dB full.
 
 The ladder's taps are 7, 13 and 49 units of 134 from the mid-tap. They are placed for the trip
 gain of the whole flash behind the sampler, about 0.885 from x2 to the reference difference on the

@@ -76,6 +76,13 @@ block.
 |---|---|---|
 | The first draft of the model took 13.3 s of vvp for 101 DC conversions at tt, 130 ms a conversion against the 60 ms that 1024 conversions in a CPU minute allow | Icarus spends about 1.5 us on each pass of an inner loop over real arrays and about 6 us on a function call. The model took 1280 steps of 25 ns a conversion, each a 5 by 9 product in nested loops, with four calls for the peaks | One product line per state, the peaks compared inline, and steps of at most 125 ns between the clock edges and the DAC start, which the exact step allows. `rnm.convert` then took 23.0 CPU s for 1024 DC conversions and 32.1 s for 1024 sine conversions at tt, build included (commit f79941c, beside other jobs on the 8 cores) |
 | Icarus 13 refused the table of parameter names as an unpacked localparam | Not supported by Icarus 13 (unpacked array parameters) | The names are an initialized string array |
+| The AC deck of the block characterization found integrator 1 with both outputs and both virtual grounds at 1.1 V, and an input gain of a twentieth of its value at 1 kHz | Chokes from each output to its virtual ground tie the input common mode to the output's, where OTA1 has a second operating point; nodesets did not move it | The chokes hold each virtual ground at VCM instead, and the OTA's own gain closes the loop at dc |
+| In the same AC run the input node moved by under a tenth of the source | Integrator 2 behind x1, unloaded in a linear run, swung thousands of volts at 1 kHz and drove the input node through its summer branch and the 1 kOhm source | The summer's x2 inputs sit at VCM in that deck, and the response is taken against the input node |
+| The characterization read 2.5e-3 of C_D's charge left at the CLK rise at tt, against 4.5e-5 from the offset bench | The plates' voltage was taken against zero, not against the virtual grounds' difference that a whole discharge leaves | Taken against vgn - vgp (vgp - vgn for the other polarity), as the offset bench does: 8e-6 at slow and 7e-6 at fast |
+| The AC deck found no operating point at slow | One gmin step takes more than ngspice's default 50 iterations, as in the loops bench | itl1 and itl2 of 500 |
+| The summer weights read nothing: each alter-and-op step lost the vectors of the one before | ngspice keeps a let vector in the plot of the analysis that made it | Four summer copies in one operating point |
+| The model bench read sndr_model 67.03 dB at slow (limit 68) with the production fit on 128 calibration inputs, on the block parameters of that corner | Against the ideal loop's 68.7 dB, the transistor loop's DAC charge lands late at slow (centroid 95 ns after the CLK fall against 50 ns in the design), because OTA1 settles slowly there: the same parameters with the charge landing at once read 68.0 dB. With 256 inputs the fit gained 0.9 dB, and 512 or 1024 gained no more. A summer weight a2 raised by 10 to 20% read up to 67.4 dB on 4096 conversions, but grows the residue at fast by up to 25%, past the flash's 0.72 sizing | Open: the calibration takes 256 inputs; the loop or the threshold shape is not re-chosen yet |
+| The scaled model residue, the loop model's dense-sweep largest residue times the largest transistor-to-model ratio of the held residue over the convert bench's inputs, read 0.398, 0.148 and 0.145 at tt, slow and fast (ratios 1.14, 0.53 and 0.20) | A single decision moves the held residue by up to a flash step, so the residue at one input scatters between the ideal loop and the transistor loop although both decode it alike; only inputs whose ideal residue is at least a quarter of the largest count, and at slow and fast only the worst-residue input itself qualified | Open: the figure stands as defined, and understates the transistor loop's largest residue where its ratio falls under 1 |
 
 ## Converter bench and fit
 
@@ -85,6 +92,7 @@ block.
 | `make converter` at tt on commit 9924cd4 (the new fit) lost chain 0: a time step too small at 161.077 us, 76.5 ns into the cycle 0 that follows its last conversion (trouble at node xdut.xint1.xbias.enb), 0.6 us before the run's end, so the flash code of that conversion (a calibration input) was never taken and the bench exited 1 | Not found. The stop fell inside the second grid, 0.5 ns between points, in the window of the cycle-0 strobe. It is the first stop with the present timing and options in about 90 transistor conversions | Open. The other 38 conversions, read with the bench's own code on 23 calibration inputs, give dc_error 0.644 mV, a memory figure of 0.049 mV, residue_ratio 0.251 and no wrong decision |
 | The x1 outputs left the cycle-0 reset with about 1.7% of the previous conversion's final x1 (4.9 mV after +0.296 V, -5.3 mV after -0.310 V) and x2 with about 2% of its own, in every chain of the five-chain tt run, so a conversion started from a state set by its predecessor | With the input and output pairs shorted the OTA has no feedback. The class-AB sink gates, which follow the first stage through 1 pF and return to nb through 500 kOhm, and the first-stage outputs on the Miller capacitors keep the previous output level for microseconds, so a differential current flows through the reset switches and leaves its voltage on the integrating capacitors. Equalizing only the sink gates in reset halved the residue (0.9% of x1 in a tt convert run) | The reset also equalizes both sink gates and both first-stage outputs of every OTA. In the next `make converter` at tt, on the circuits of commit e1759ef (eight chains, 39 conversions, all whole) the x1 left after reset was within 0.02% of the previous final x1 and x2 within 0.05%, and the bench read dc_error 0.105 mV, a memory figure of 0.000 mV, residue_ratio 0.211, no wrong decision and no THERM mismatch |
 | The peak of x1 per side in the conversions after full scale of the other sign read 0.364 V at tt (limit 0.3 V), and 0.297 to 0.366 V in conversions with no full-scale predecessor; 0.352 V after the reset was mended | It comes from the DAC discharge in every cycle: the virtual grounds jump by 0.15 to 0.2 V per side within 3 ns and x1 follows them through C1 before the OTA responds, then both settle over about 50 ns | Open. A slower discharge would lower the jump but leave more charge on C_D at the end of the half cycle |
+| The production fit on 64 calibration inputs spaced evenly over the range read 54.2 dB at slow on the ideal loop, against 68 to 69 dB for other sets of the same size | The held residue repeats every 0.3 to 0.5 mV of input, and an even 12 mV spacing sampled it at nearly one phase, so the levels of the wide outer bins missed their centroids | Each calibration input is moved by up to 1 mV by a golden-ratio sequence; 128 inputs then read 68.5 to 68.8 dB at slow for four phases of the sequence |
 
 ## Simulation time
 
