@@ -21,13 +21,14 @@ rtl-test:
 
 # what CI runs; the pending list is printed whatever the verdict
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The configurations run side by side and share the cores, five jobs for the macro and one for the
-# flash, because each would otherwise take every core; each log is printed whole once both have
-# ended.
+# The configurations run side by side, seven jobs for the macro and one for the flash, and each
+# log is printed whole once both have ended. The convert bench runs four processes a corner while
+# signoff counts one job, so the cores are oversubscribed; with five jobs its fast corner waited
+# behind the other benches and ended last.
 test: cosim layout unit rtl-test
 	@mkdir -p build
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	case $$name in giar) cores=5;; *) cores=1;; esac; \
+	case $$name in giar) cores=7;; *) cores=1;; esac; \
 	( signoff run $$config -j $$cores > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & done; wait; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	[ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; done; \

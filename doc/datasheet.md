@@ -107,3 +107,17 @@ system and a condition number over 1e4, with an error that names the cause. It w
 and 8 level register codes:
 
     python3 -m giar.fit calibration.csv -o registers.txt
+
+The fit is made from the model's conversions in the convert and model benches, and from
+transistor conversions in `make converter`; the product makes it from the silicon's own.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDDA | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Clock | 2 MHz, 50% duty, 31.25 kS/s |
+| Full scale | ±0.4 V differential |
+| VREF, VCM | 0.5 V, 0.45 V |
+| Corners judged | tt (1.2 V, 27 C); slow (ss, rppd and MIM at wcs, 1.08 V, -40 C); fast (ff, rppd and MIM at bcs, 1.32 V, 85 C) |
