@@ -5,7 +5,7 @@ from pathlib import Path
 
 from giar import runner
 
-# the settling conversion, then four calibration inputs of the slow corner's plan
+# the settling conversion and the four inputs of the chain that stopped, in its order
 INPUTS = [0.0, -0.30115, -0.0798, 0.17575, -0.285492]
 # 0.5 us past the stop, which came 2.3 ns after the CLK rise of cycle 61 of the second conversion
 STOP = 64e-6

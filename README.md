@@ -226,8 +226,18 @@ A 12 us copy of the tt deck (23 cycles) spent 204 of its 231 seconds loading the
 for each of 24,859 Newton iterations over 722 compact-model instances, 657 of them PSP
 transistors. The KLU solver, a run without the time-step grid and a larger charge tolerance
 gained at most a fifth or stopped a run (`doc/failures.md`), so the target of 3 CPU minutes a
-conversion is missed. The converter bench (39 conversions a corner) therefore stays out of CI,
-its rows are pending, and `make converter` runs it at one corner.
+conversion is missed (pending). The finer grid after each CLK rise that mended the stopped chain
+adds 12% of time points.
+
+CI therefore cannot reach the 30 minutes that the specification aims at. The convert bench runs
+nine transistor conversions a corner (three chains of a settling conversion and two inputs), 27
+in all at about 11 CPU minutes each with the finer grid, 300 CPU minutes, plus its block runs (8
+CPU minutes a corner). The model bench takes about 10 CPU minutes a corner and its planted fault
+as much again; the offset bench's 30 samples about 50; the timing bench and its fault, the loops,
+start, flash and summer benches, the logic bench and the flow about 100 more; and the flash's own
+configuration 24 on its own core. That is about 550 CPU minutes, 69 minutes on 8 cores if every
+core were busy all the time, against a three-conversion chain of about 34 CPU minutes on the
+critical path.
 
 ## Convert bench
 
