@@ -108,7 +108,7 @@ model-long: cosim layout
 	for corner in tt slow fast; do \
 	signoff sim benches/converter.toml model_long --corner $$corner --out build/signoff/model_long_$$corner \
 	> build/model_long_$$corner.log 2>&1 & done; wait; \
-	for corner in tt slow fast; do grep -E '^(inl|dnl|sndr)' build/signoff/model_long_$$corner/spec/model_long/$$corner/run.log \
+	for corner in tt slow fast; do grep -E '^(inl|dnl|sndr)' build/signoff/model_long_$$corner/spec/model_long/$$corner/command.log \
 	| sed "s/^/$$corner /" || exit 1; done
 	$(PYTHON) -m giar.plots
 

@@ -121,3 +121,57 @@ transistor conversions in `make converter`; the product makes it from the silico
 | Full scale | ±0.4 V differential |
 | VREF, VCM | 0.5 V, 0.45 V |
 | Corners judged | tt (1.2 V, 27 C); slow (ss, rppd and MIM at wcs, 1.08 V, -40 C); fast (ff, rppd and MIM at bcs, 1.32 V, 85 C) |
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is
+an estimate: the input-referred density of integrator 1 with its input resistors, OTA1 and its
+loads from .noise over 5 to 50 kHz, with OTA1's share counted 1 + U_ref/VREF times because C_D
+returns the virtual ground's noise every cycle, the density of integrator 2 referred to x1, and
+the DAC's kT/C as 2kT/C_D per charge. The model applies them as a seeded sequence. Through the
+triangular weighting of one conversion (about 4/(3N) of each cycle's noise) they give, in the CI
+run of commit c1ee563:
+
+| Corner | Input resistors and OTA1 (uV rms) | DAC kT/C (uV rms) | Total (uV rms) |
+|---|---|---|---|
+| tt | 11.24 | 10.24 | 15.20 |
+| slow | 10.89 | 10.35 | 15.02 |
+| fast | 11.45 | 9.65 | 14.97 |
+
+## Power and area
+
+| Corner | Power while converting (uW) | Source |
+|---|---|---|
+| tt, 1.2 V | 186.4 | convert bench, CI run of commit c1ee563 |
+| slow, 1.08 V | 105.2 | convert bench, same run |
+| fast, 1.32 V | 300.9 | convert bench, same run |
+
+Power counts VDDA, VREF and VCM over the converted conversions. The specification limits it at
+typical and 1.2 V only (250 uW). The flash comparator is drawn at
+21.40 by 32.75 um (700.85 um2, seven instances) and its ladder at 3348.3 um2; the other blocks are
+not drawn yet. giar_ctrl routes to 3298 cells besides fill in the kit's stock flow.
+
+![Flash comparator and ladder](flash_layout.png)
+
+## Curves
+
+The curves come from the model's long records (`make model-long` on commit c1ee563's circuits,
+block parameters from each corner's own runs, production fit on the model's calibration
+conversions), drawn by `giar/plots.py`. The DC sweep has 4096 inputs over ±0.396 V without
+noise; the spectrum is one coherent record of 16384 conversions with noise.
+
+| Corner | INL (LSB12) | DNL (LSB12) | SNDR, 16384 conversions (dB) |
+|---|---|---|---|
+| tt | 1.00 | 1.02 | 70.88 |
+| slow | 1.30 | 1.40 | 68.06 |
+| fast | 1.44 | 1.65 | 72.51 |
+
+LSB12 is full scale over 4096 (195 uV). INL is taken against the endpoint line and DNL between
+neighbouring inputs of the sweep, so both include the residue's quantization, which the flash
+resolves to its step and no finer.
+
+![Held residue against the input](residue.png)
+
+![Spectrum at tt, -6 dBFS](spectrum.png)
+
+![INL and DNL](linearity.png)
