@@ -155,7 +155,7 @@ not drawn yet. giar_ctrl routes to 3298 cells besides fill in the kit's stock fl
 
 ## Curves
 
-The curves come from the model's long records (`make model-long` on commit c1ee563's circuits,
+The curves come from the model's long records (`make model-long` on commit 43d0fcf, whose circuits are those of c1ee563,
 block parameters from each corner's own runs, production fit on the model's calibration
 conversions), drawn by `giar/plots.py`. The DC sweep has 4096 inputs over ±0.396 V without
 noise; the spectrum is one coherent record of 16384 conversions with noise.
