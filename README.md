@@ -248,7 +248,10 @@ as much again; the offset bench's 30 samples about 50; the timing bench and its 
 start, flash and summer benches, the logic bench and the flow about 100 more; and the flash's own
 configuration 24 on its own core. That is about 550 CPU minutes, 69 minutes on 8 cores if every
 core were busy all the time, against a three-conversion chain of about 34 CPU minutes on the
-critical path.
+critical path. In the CI run of commit c1ee563 the convert chains took 670, 687 and 739 CPU
+seconds a conversion at tt, slow and fast, the whole run 509 CPU minutes (121.3 minutes of wall
+time on a machine shared with other ngspice jobs for its first 70 minutes), so the 75 minutes
+that CI is held to were not met there either.
 
 ## Convert bench
 
