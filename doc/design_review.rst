@@ -265,8 +265,12 @@ Its findings and their cover:
      - x1 peaks at 0.35 V per side against the 0.3 V of the plan, in every DAC discharge, where
        the virtual grounds jump by 0.15 to 0.2 V before the OTA responds.
      - moderate
-     - None yet; a slower discharge trades against the charge left on C_D.
-     - converter bench (peak_x1p_v, peak_x1n_v); listed in ``signoff/pending``.
+     - Not in the circuits yet. R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output
+       stage doubled cut the jump to a third in a separate work tree (at most 0.277 V per side in
+       the plain convert deck at every corner), not merged before the convert and model benches
+       ran on it (``doc/failures.md``).
+     - convert bench, row x1_swing (0.364, 0.346 and 0.398 V at tt, slow and fast, CI run of
+       commit c1ee563); listed in ``signoff/pending``.
    * - M8
      - A converter bench beside the convert deck at every corner does not fit a CI bound near an
        hour, and a command bench's own ngspice runs take one of signoff's jobs each, so 23
