@@ -48,12 +48,13 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - Flash sized on the dense sweep with thresholds finer near zero; sndr_model stands unmet
        where it is missed, after three recorded attempts.
-     - ``make sweep`` (recorded in the README); the model bench is not built yet (pending).
+     - ``make sweep`` (recorded in the README); model bench at tt, slow and fast (sndr_model
+       70.667, 67.908 and 72.330 dB in the CI run of commit c1ee563, missed at slow, pending).
    * - 5
      - Noise budget of 25 uV alone drops tt below 68 dB and omits the DAC's kT/C.
      - serious
      - Itemized budget of 15 uV; the model adds the DAC kT/C that .noise cannot see.
-     - model bench, not built yet (pending).
+     - model bench at every corner (noise_uv 15.0 to 15.2 uV in the CI run of commit c1ee563).
    * - 6
      - OTA1 offset reaches the input times 1 + U_ref/VREF, not twice; a DC operating point reads
        2.2 to 2.5 times low.
@@ -88,14 +89,15 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - BIT comes from the DAC flop after the CLK fall; giar_ctrl samples it on the CLK rise.
      - convert bench at tt: BIT stable before and after the sampling edge (rows bit_window and
-       bit_hold, 20 ns); the flow's timing is not built yet (pending).
+       bit_hold, 20 ns); the flow bench times BIT and THERM against the CLK fall (flow_setup,
+       flow_hold).
    * - 10
      - Fifteen conversions per corner as one transient take 30 CPU minutes per corner.
      - serious
      - Chains of back-to-back conversions in three workers; faults aim at short benches; the
        CPU time of one conversion is recorded.
      - README: CPU per conversion and CI wall time per bench. One conversion takes far more
-       than the two CPU minutes budgeted, so the converter bench is not in CI yet.
+       than the two CPU minutes budgeted; the convert bench runs in CI with three chains a corner.
    * - 11
      - Hold, reset and flash strobe from one synchronous edge race; RST ending on a flop edge
        overlaps the DAC discharge.
@@ -119,7 +121,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - Input feedforward through weighted input pairs saturates the comparator.
      - moderate
      - Passive rppd summer into the comparator.
-     - giar_cmp's summer in every convert run; a DC summer bench is not built yet (pending).
+     - summer bench (row summer_linearity, 1%).
    * - 14
      - With 6 MHz GBW the virtual ground is about 11 kOhm during the DAC pulse, leaving 2% of the
        charge at the half-cycle end.
@@ -161,7 +163,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - R_in and C_D budgeted apart although U_ref ties them.
      - moderate
      - Tied pair R_in = 111 kOhm, C_D = 3 pF.
-     - model bench, not built yet (pending).
+     - model bench at every corner (noise_uv 15.0 to 15.2 uV in the CI run of commit c1ee563).
    * - 20
      - THERM read on the edge that ends the flash strobe, so the precharge code can be taken.
      - moderate
