@@ -34,7 +34,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - serious
      - The sampler holds the residue at the mid-tap common mode; PMOS-input comparators with a
        residue pair and a reference pair.
-     - trips bench: seven trip points behind the sampler and the held common mode at every
+     - trips deck, run by the model bench: seven trip points behind the sampler and the held common mode at every
        corner (row trip_error, 20 mV).
    * - 3
      - At slow a short PMOS pair at VCM leaves its tail about 10 mV: GBW, gain and CMFB collapse.
@@ -150,7 +150,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        residue_ratio, taken against the ladder, passes.
      - serious
      - Outer bin as wide as its neighbour, resolved half range 1.25 D; residue_ratio against it.
-     - trips bench: outer trip points (row trip_error); loop_bounded waits for the converter
+     - trips deck in the model bench: outer trip points (row trip_error); loop_bounded waits for the converter
        bench (pending).
    * - 18
      - Moving the far plates to the mid-tap divides the step by the gate load and lifts the
@@ -158,7 +158,7 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - moderate
      - The comparator-side plates are held at the mid-tap while x2 is tracked, and the x2 side
        goes to VCM at hold.
-     - trips bench: held common mode against the mid-tap at every corner.
+     - trips deck in the model bench: held common mode against the mid-tap at every corner (printed in its log, not a row).
    * - 19
      - R_in and C_D budgeted apart although U_ref ties them.
      - moderate
@@ -243,7 +243,7 @@ Its findings and their cover:
      - moderate
      - Discharge enabled about 1 ns after the CLK fall; ladder taps placed for the trip gain of
        the whole flash behind the sampler.
-     - offset bench (dac_left 4.5e-5 at slow); trips bench (row trip_error); the common mode of
+     - offset bench (dac_left 4.5e-5 at slow); trips deck in the model bench (row trip_error); the common mode of
        x1 and x2 in the convert runs at tt, slow and fast stayed within 51 and 33 mV of VCM
        after the first 2 us, with no separate bench for a mid-conversion upset.
    * - M5
