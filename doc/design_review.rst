@@ -150,8 +150,8 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
        residue_ratio, taken against the ladder, passes.
      - serious
      - Outer bin as wide as its neighbour, resolved half range 1.25 D; residue_ratio against it.
-     - trips deck in the model bench: outer trip points (row trip_error); loop_bounded waits for the converter
-       bench (pending).
+     - trips deck in the model bench: outer trip points (row trip_error); loop_bounded in the
+       convert bench at every corner.
    * - 18
      - Moving the far plates to the mid-tap divides the step by the gate load and lifts the
        comparator common mode by 35 to 80 mV.
