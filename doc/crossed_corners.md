@@ -126,3 +126,36 @@ A copy with these changes (written by sed into `build/offset_shift/offset_cycle0
 ## Mismatch runs
 
 `make mismatch` runs the offset and flash benches with 200 samples each at tt (`signoff sim signoff/giar.toml BENCH --corner tt --samples 200 -j 2 --out build/signoff/mismatch_BENCH`) and prints each sigma row. The flash bench alone was run with 200 samples on the circuits of commit 3ed462d, unchanged through aa9852c (started 2026-12-21 01:24 UTC, one worker, 118 minutes): flash_offset_sigma 5.49 mV on the extracted comparator, samples from -14.0 to 16.0 mV, against 4.75 mV over the 30 samples of CI. The offset bench with 200 samples, about 1.7 CPU minutes a sample since it measures after a cycle-0 reset, was not run.
+
+## Three more crossings
+
+`benches/crossed.toml` adds ff at 1.08 V and 85 C (ff_hot_low, fast and hot at the low supply),
+and ss and ff with the passives at the other end (ss_rc_bcs, ff_rc_wcs, 1.2 V and 27 C). One
+`make crossed CROSSED_CORNERS="ff_hot_low ss_rc_bcs ff_rc_wcs" CROSSED_JOBS=8` run, started at
+17:29 UTC on commit 07740e8 (circuits of commit c1ee563), gave:
+
+| Row | Limit | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|
+| gbw_int1 (MHz) | at least 6 | 13.19 | 12.56 | 10.26 |
+| pm_int1 (deg) | at least 55 | 56.5 | 64.2 | 69.6 |
+| gbw_int2 (MHz) | at least 6 | 10.61 | 10.40 | 8.56 |
+| pm_int2 (deg) | at least 55 | 66.2 | 69.6 | 76.9 |
+| stable_dm (deg) | at least 45 | 56.5 | 64.2 | 69.6 |
+| stable_cm (deg) | at least 45 | 53.3 | 56.2 | 57.9 |
+| saturation_margin (mV) | at least 50 | -85.0, missed | 52.2 | 108.6 |
+| bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 |
+| cm_start (mV) | at most 50 | 444.3, missed | 10.8 | 14.6 |
+| hold_to_reset (ns) | at least 5 | 7.61 | 7.42 | 10.60 |
+| discharge_after_polarity (ns) | at least 0.5 | 0.731 | 0.989 | 0.751 |
+| dac_clock_after_decision (ns) | at least 1 | 185.5 | 186.9 | 158.5 |
+| therm_window (ns) | at least 20 | 243.1 | 242.1 | 244.4 |
+
+The offset bench (one sample, mismatch off) read -0.181, -0.017 and -0.045 mV with 1.1e-5, 2.0e-6
+and 1.3e-5 of C_D's charge left; the flash bench 1.06, 1.25 and 1.25 mV of systematic offset and
+a ladder error of 0.027, 0.048 and 0.097 mV; the trips deck held its common mode within 0.79 mV
+of the mid-tap at ff_hot_low and ss_rc_bcs. The trips deck at ff_rc_wcs had not finished when
+this was written.
+
+At ff, 1.08 V and 85 C the start bench finds the integrators' outputs 444 mV from VCM 2 us after
+enable and a device 85 mV short of saturation: the integrators do not start there. The cause is
+not found yet, and the case is listed in `signoff/pending` (crossed_ff_hot_low).
