@@ -29,7 +29,7 @@ vcmi cmi 0 dc 0 ac 1
 
 .subckt open1 vdda en vcm vref clk den rst lo dmp dmn cmi rep
 xb vdda lo en nb giar_bias
-xo vdda lo nb vcm gip gin x1p x1n cms cmg lo vdda giar_ota
+xo vdda lo nb vcm gip gin x1p x1n cms cmg lo vdda giar_ota ns=16 n5=8 rl=7.6u
 lbp gip vgn 1k
 cbp gip dmp 1
 lbn gin vgp 1k
@@ -47,6 +47,7 @@ xrip inp vgp lo rppd w=1u l=429.2u
 xrin inn vgn lo rppd w=1u l=429.2u
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u
 xc1n x1n vgn cap_cmim w=81.6u l=81.6u
+xcvg vgp vgn cap_cmim w=44.72u l=44.72u
 rfp x1p vgp 10meg
 rfn x1n vgn 10meg
 xinv rstb rst vdda lo sg13g2_inv_1

@@ -1,12 +1,13 @@
 .subckt giar_int1 vdda vssa en vcm rst inp inn vgp vgn x1p x1n
 xbias vdda vssa en nb giar_bias
-xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota
+xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 rl=7.6u ; output stage doubled, follows the dac discharge sooner
 
 * input resistors and integrating capacitors
 xrip inp vgp vssa rppd w=1u l=429.2u          ; 111 kohm sets u_ref with c_d
 xrin inn vgn vssa rppd w=1u l=429.2u          ; matched to rip
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u         ; 10 pf, k1 = c_d/c1 = 0.3
 xc1n x1n vgn cap_cmim w=81.6u l=81.6u         ; matched to c1p
+xcvg vgp vgn cap_cmim w=44.72u l=44.72u       ; 3 pf across the virtual grounds takes the dac's first charge, x1 jumps less
 
 * wire to integrator 2, the summer and the comparator side
 xwx1p x1p vssa cap_cmim w=5.7u l=5.7u        ; 50 ff estimate

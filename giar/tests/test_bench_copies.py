@@ -38,7 +38,7 @@ BLOCK = {name: ROOT / f"circuits/{name}.sp" for name in
          ("giar_int1", "giar_int2", "giar_cmp", "giar_sampler")}
 
 COPIES = [
-    ("open1", "giar_int1", ["xrip", "xrin", "xc1p", "xc1n", "xson", "xsop", "xsgn", "xsgp",
+    ("open1", "giar_int1", ["xrip", "xrin", "xc1p", "xc1n", "xcvg", "xson", "xsop", "xsgn", "xsgp",
                             "xhpn", "xhpp", "xhnn", "xhnp", "xwx1p", "xwx1n"]),
     ("open1", "giar_int2", ["xr2p", "xr2n"]),
     ("open1", "giar_cmp", ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2",
@@ -81,3 +81,15 @@ def test_a_changed_copy_is_seen(tmp_path):
 def test_a_missing_subcircuit_fails():
     with pytest.raises(ValueError):
         devices(LOOPS, "open3")
+
+
+def test_ota1_copies_carry_the_integrators_sizes():
+    """The loops and start benches instantiate OTA1 on its own; its parameters must be giar_int1's."""
+    ota1 = devices(BLOCK["giar_int1"], "giar_int1")["xota"][1]
+    assert devices(LOOPS, "open1")["xo"][1] == ota1
+    start = {}
+    for line in (ROOT / "benches/start.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == "xo1":
+            start = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    assert start == ota1
