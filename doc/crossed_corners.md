@@ -153,8 +153,10 @@ and ss and ff with the passives at the other end (ss_rc_bcs, ff_rc_wcs, 1.2 V an
 The offset bench (one sample, mismatch off) read -0.181, -0.017 and -0.045 mV with 1.1e-5, 2.0e-6
 and 1.3e-5 of C_D's charge left; the flash bench 1.06, 1.25 and 1.25 mV of systematic offset and
 a ladder error of 0.027, 0.048 and 0.097 mV; the trips deck held its common mode within 0.79 mV
-of the mid-tap at ff_hot_low and ss_rc_bcs. The trips deck at ff_rc_wcs was stopped unfinished at
-the end of the session.
+of the mid-tap at ff_hot_low and ss_rc_bcs. The trips deck at ff_rc_wcs, stopped unfinished in
+that run, was rerun alone on 2026-12-21 at 20:50 UTC (`signoff sim benches/crossed.toml trips
+--corner ff_rc_wcs --samples 0`, flash circuits of commit c1ee563): trip error 5.48 mV, sampler
+gain 0.931 and the held common mode 0.70 mV from the mid-tap, every figure within its row.
 
 At ff, 1.08 V and 85 C the start bench finds the integrators' outputs 444 mV from VCM 2 us after
 enable and a device 85 mV short of saturation: the integrators do not start there. The cause is
