@@ -43,8 +43,8 @@ xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
 * integrator 1 passives, reset switches and the open start-up pin, as in giar_int1
 xrsp vcm inp lo rppd w=2u l=7.4u
 xrsn vcm inn lo rppd w=2u l=7.4u
-xrip inp vgp lo rppd w=1u l=429.2u
-xrin inn vgn lo rppd w=1u l=429.2u
+xrip inp vgp lo rppd w=1u l=419.6u
+xrin inn vgn lo rppd w=1u l=419.6u
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u
 xc1n x1n vgn cap_cmim w=81.6u l=81.6u
 xcvg vgp vgn cap_cmim w=44.72u l=44.72u

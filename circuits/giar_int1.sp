@@ -3,8 +3,8 @@ xbias vdda vssa en nb giar_bias
 xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 rl=13.3u ; output stage doubled, follows the dac discharge sooner; zero resistor near 1.75/gm5 for 61 deg at fast
 
 * input resistors and integrating capacitors
-xrip inp vgp vssa rppd w=1u l=429.2u          ; 111 kohm sets u_ref with c_d
-xrin inn vgn vssa rppd w=1u l=429.2u          ; matched to rip
+xrip inp vgp vssa rppd w=1u l=419.6u          ; u_ref with c_d: r_in c_d at tt matches the design coefficients, 2.3% under 429 um
+xrin inn vgn vssa rppd w=1u l=419.6u          ; matched to rip
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u         ; 10 pf, k1 = c_d/c1 = 0.3
 xc1n x1n vgn cap_cmim w=81.6u l=81.6u         ; matched to c1p
 xcvg vgp vgn cap_cmim w=44.72u l=44.72u       ; 3 pf across the virtual grounds takes the dac's first charge, x1 jumps less

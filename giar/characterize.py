@@ -263,7 +263,7 @@ vmid vmid 0 0.25
 
 * one rppd of the input resistor's size, for the check that the kit's poly resistors make noise
 irsense 0 rtop dc 1u ac 1
-xrcheck rtop 0 0 rppd w=1u l=429.2u
+xrcheck rtop 0 0 rppd w=1u l=419.6u
 
 * one gmin step takes more than the default 50 iterations at slow, as in the loops bench
 .options gmin=1e-15 itl1=500 itl2=500
