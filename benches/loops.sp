@@ -144,6 +144,9 @@ xe vdda en vcm hi lo dmp dmn cmi rep open2
 .control
 * at slow the first operating point falls back to a transient one; the second starts from it and converges
 op
+* the differential and common-mode loops are measured in separate runs, because in the discharging
+* state the outputs sit apart and each test signal also returns in the other mode
+alter @vcmi[acmag] = 0
 ac dec 50 100 1g
 
 * saturation margins from the operating point of the ac analysis
@@ -350,11 +353,6 @@ let tb = v(xb.vgp) - v(xb.vgn)
 let tc = v(xc.vgp) - v(xc.vgn)
 let td = v(xd.vgp) - v(xd.vgn)
 let te = v(xe.vgp) - v(xe.vgn)
-let ca = -v(xa.cms)
-let cb = -v(xb.cms)
-let cc = -v(xc.cms)
-let cd = -v(xd.cms)
-let ce = -v(xe.cms)
 let aa = v(xa.x1p) - v(xa.x1n)
 let ab = v(xb.x1p) - v(xb.x1n)
 let ad = v(xd.x2p) - v(xd.x2n)
@@ -364,43 +362,18 @@ let pta = 180/pi*cph(ta)
 meas ac fta when mta=0 fall=1
 meas ac qta find pta at=fta
 let pmta = 180 + qta
-let mca = db(ca)
-let pca = 180/pi*cph(ca)
-meas ac fca when mca=0 fall=1
-meas ac qca find pca at=fca
-let pmca = 180 + qca
 let mtb = db(tb)
 let ptb = 180/pi*cph(tb)
 meas ac ftb when mtb=0 fall=1
 meas ac qtb find ptb at=ftb
 let pmtb = 180 + qtb
-let mcb = db(cb)
-let pcb = 180/pi*cph(cb)
-meas ac fcb when mcb=0 fall=1
-meas ac qcb find pcb at=fcb
-let pmcb = 180 + qcb
 let mtc = db(tc)
-let mcc = db(cc)
-let pcc = 180/pi*cph(cc)
-meas ac fcc when mcc=0 fall=1
-meas ac qcc find pcc at=fcc
-let pmcc = 180 + qcc
 let mtd = db(td)
 let ptd = 180/pi*cph(td)
 meas ac ftd when mtd=0 fall=1
 meas ac qtd find ptd at=ftd
 let pmtd = 180 + qtd
-let mcd = db(cd)
-let pcd = 180/pi*cph(cd)
-meas ac fcd when mcd=0 fall=1
-meas ac qcd find pcd at=fcd
-let pmcd = 180 + qcd
 let mte = db(te)
-let mce = db(ce)
-let pce = 180/pi*cph(ce)
-meas ac fce when mce=0 fall=1
-meas ac qce find pce at=fce
-let pmce = 180 + qce
 let maa = db(aa)
 meas ac faa when maa=0 fall=1
 let mab = db(ab)
@@ -437,6 +410,48 @@ end
 if dm_reset_peak_db > 0
   let dm_pm_min_deg = 0
 end
+let gain1_db = vecmax(maa)
+let gain2_db = vecmax(mad)
+print gbw1_mhz pm1_deg gbw2_mhz pm2_deg dm_pm_min_deg dm_reset_peak_db gain1_db gain2_db
+
+* common-mode loop gain, T = -v(cms)
+alter @vcmi[acmag] = 1
+alter @vdmp[acmag] = 0
+alter @vdmn[acmag] = 0
+op
+ac dec 50 100 1g
+let ca = -v(xa.cms)
+let cb = -v(xb.cms)
+let cc = -v(xc.cms)
+let cd = -v(xd.cms)
+let ce = -v(xe.cms)
+let mca = db(ca)
+let pca = 180/pi*cph(ca)
+meas ac fca when mca=0 fall=1
+meas ac qca find pca at=fca
+let pmca = 180 + qca
+let mcb = db(cb)
+let pcb = 180/pi*cph(cb)
+meas ac fcb when mcb=0 fall=1
+meas ac qcb find pcb at=fcb
+let pmcb = 180 + qcb
+let mcc = db(cc)
+let pcc = 180/pi*cph(cc)
+meas ac fcc when mcc=0 fall=1
+meas ac qcc find pcc at=fcc
+let pmcc = 180 + qcc
+let mcd = db(cd)
+let pcd = 180/pi*cph(cd)
+meas ac fcd when mcd=0 fall=1
+meas ac qcd find pcd at=fcd
+let pmcd = 180 + qcd
+let mce = db(ce)
+let pce = 180/pi*cph(ce)
+meas ac fce when mce=0 fall=1
+meas ac qce find pce at=fce
+let pmce = 180 + qce
+
+* least over every state
 let cm_pm_min_deg = pmca
 if pmcb < cm_pm_min_deg
   let cm_pm_min_deg = pmcb
@@ -450,9 +465,7 @@ end
 if pmce < cm_pm_min_deg
   let cm_pm_min_deg = pmce
 end
-let gain1_db = vecmax(maa)
-let gain2_db = vecmax(mad)
-print gbw1_mhz pm1_deg gbw2_mhz pm2_deg dm_pm_min_deg dm_reset_peak_db cm_pm_min_deg gain1_db gain2_db
+print cm_pm_min_deg
 echo pmca $&pmca pmcb $&pmcb pmcc $&pmcc pmcd $&pmcd pmce $&pmce fca $&fca fcb $&fcb fcc $&fcc fcd $&fcd fce $&fce
 .endc
 .end
