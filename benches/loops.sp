@@ -79,7 +79,7 @@ xwx1n x1n lo cap_cmim w=5.7u l=5.7u
 
 .subckt open2 vdda en vcm rst lo dmp dmn cmi rep
 xb vdda lo en nb giar_bias
-xo vdda lo nb vcm gip gin x2p x2n cms cmg lo vdda giar_ota nt=6 nf=1 nc=3 ns=4 n5=2 cw=40.8u rl=30u
+xo vdda lo nb vcm gip gin x2p x2n cms cmg lo vdda giar_ota nt=8 nf=2 nc=2 ns=4 n5=2 cw=40.8u rl=30u
 lbp gip vgn 1k
 cbp gip dmp 1
 lbn gin vgp 1k

@@ -31,7 +31,7 @@ xo1 sup 0 nb1 vcm vcm vcm o1p o1n c1 c1 0 sup giar_ota ns=16 n5=8 rl=7.6u
 ik1 0 nb1 pwl(0 0 1u 0 1.01u {kick1} 3u {kick1} 3.01u 0)
 va2 sup s2 0
 xb2 s2 0 en nb2 giar_bias
-xo2 sup 0 nb2 vcm vcm vcm o2p o2n c2 c2 0 sup giar_ota nt=6 nf=1 nc=3 ns=4 n5=2 cw=40.8u rl=30u
+xo2 sup 0 nb2 vcm vcm vcm o2p o2n c2 c2 0 sup giar_ota nt=8 nf=2 nc=2 ns=4 n5=2 cw=40.8u rl=30u
 ik2 0 nb2 pwl(0 0 1u 0 1.01u {kick2} 3u {kick2} 3.01u 0)
 .ends
 

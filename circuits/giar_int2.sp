@@ -1,7 +1,9 @@
 .subckt giar_int2 vdda vssa en vcm rst x1p x1n x2p x2n
 xbias vdda vssa en nb giar_bias
-* lighter load than integrator 1, so 0.6 of its pair current, half its sink and a 2.5 pf miller capacitor
-xota vdda vssa nb vcm vgn vgp x2p x2n cm cm rstx rstn giar_ota nt=6 nf=1 nc=3 ns=4 n5=2 cw=40.8u rl=30u
+* lighter load than integrator 1, so 0.8 of its pair current, half its sink and a 2.5 pf miller capacitor.
+* Four units a side put the cascodes at the density of their bias diode, which they need at ff, 1.08 V
+* and 85 C, and two fixed load units against two cmfb units keep the cmfb pair near balance.
+xota vdda vssa nb vcm vgn vgp x2p x2n cm cm rstx rstn giar_ota nt=8 nf=2 nc=2 ns=4 n5=2 cw=40.8u rl=30u
 
 * input resistors and integrating capacitors
 xr2p x1p vgp vssa rppd w=1u l=1042.1u         ; 269 kohm with c2 gives k2 = 0.464

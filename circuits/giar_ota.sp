@@ -21,14 +21,15 @@ xrv rv tail vssa rppd w=1u l=328.6u            ; 85 kohm
 * first-stage loads, a fixed share and the rest from cmfb
 xm3 o1n pbf vdda vdda sg13_lv_pmos w=32u l=6u ng=8 ; 192 um2, long for gain, strong inversion keeps gm near 0.4 of the pair
 xm4 o1p pbf vdda vdda sg13_lv_pmos w=32u l=6u ng=8 ; matched to m3
-xm3c o1n cmf vdda vdda sg13_lv_pmos w=4u l=4u  ; small, keeps the cmfb gate pole far out
-xm4c o1p cmf vdda vdda sg13_lv_pmos w=4u l=4u  ; matched to m3c
+xm3c o1n cmf vdda vdda sg13_lv_pmos w=10u l=2u ng=2 ; 1.25 x mc3 centres the cmfb pair, short for a low vdsat when o1 sits high
+xm4c o1p cmf vdda vdda sg13_lv_pmos w=10u l=2u ng=2 ; matched to m3c
 xmfb pbf pbf vdda vdda sg13_lv_pmos w=32u l=6u ng=8 ; diode copy of m3
 xmfn pbf nb vssa vssa sg13_lv_nmos w={nf*4u} l=2u ng={nf} ; fixed share of each load, the rest comes from the cmfb pair
 
 * second stage
-xm5 op o1n vdda vdda sg13_lv_pmos w={n5*10u} l=2u ng={n5} ; 10 um fingers, a wide single finger has a threshold 0.2 V higher
-xm6 on o1p vdda vdda sg13_lv_pmos w={n5*10u} l=2u ng={n5} ; matched to m5
+* short, wide m5 fingers give a low vsg, which holds o1 high enough for the cascodes at 1.08 V and 85 C
+xm5 op o1n vdda vdda sg13_lv_pmos w={n5*30u} l=1u ng={3*n5} ; 10 um fingers, a wide single finger has a threshold 0.2 V higher
+xm6 on o1p vdda vdda sg13_lv_pmos w={n5*30u} l=1u ng={3*n5} ; matched to m5
 xm7 op g7 vssa vssa sg13_lv_nmos w={ns*4u} l=2u ng={ns} ; mirror units, quiescent sink
 xm8 on g8 vssa vssa sg13_lv_nmos w={ns*4u} l=2u ng={ns} ; matched to m7
 
@@ -63,6 +64,6 @@ xcsn on cms cap_cmim w=8u l=8u                ; matched to csp
 xmc1 cmf cmg ct vssa sg13_lv_nmos w=16u l=1u  ; one 16 um finger, low vgs for tail headroom, gm low enough for the cm margin
 xmc2 cmr vcm ct vssa sg13_lv_nmos w=16u l=1u  ; matched to mc1
 xmct ct nb vssa vssa sg13_lv_nmos w={nc*4u} l=2u ng={nc} ; mirror units, about the load current that m3c needs
-xmc3 cmf cmf vdda vdda sg13_lv_pmos w=4u l=4u ; diode copy of m3c
-xmc4 cmr cmr vdda vdda sg13_lv_pmos w=4u l=4u ; balances mc3
+xmc3 cmf cmf vdda vdda sg13_lv_pmos w=8u l=2u ng=2 ; diode for m3c, short so cmf stays high enough for mc1 at 1.08 V
+xmc4 cmr cmr vdda vdda sg13_lv_pmos w=8u l=2u ng=2 ; balances mc3
 .ends
