@@ -131,12 +131,13 @@ xc vdda en vcm vref hi lo hi lo dmp dmn cmi rep open1
 xd vdda en vcm lo lo dmp dmn cmi rep open2
 xe vdda en vcm hi lo dmp dmn cmi rep open2
 
-* start the references, which the operating point otherwise misses at slow
-.nodeset v(xa.nb)=0.3 v(xa.x1p)=0.45 v(xa.x1n)=0.45 v(xa.xo.o1p)=0.55 v(xa.xo.o1n)=0.55
-+ v(xb.nb)=0.3 v(xb.x1p)=0.45 v(xb.x1n)=0.45 v(xb.xo.o1p)=0.55 v(xb.xo.o1n)=0.55
-+ v(xc.nb)=0.3 v(xc.x1p)=0.45 v(xc.x1n)=0.45 v(xc.xo.o1p)=0.55 v(xc.xo.o1n)=0.55
-+ v(xd.nb)=0.3 v(xd.x2p)=0.45 v(xd.x2n)=0.45 v(xd.xo.o1p)=0.55 v(xd.xo.o1n)=0.55
-+ v(xe.nb)=0.3 v(xe.x2p)=0.45 v(xe.x2n)=0.45 v(xe.xo.o1p)=0.55 v(xe.xo.o1n)=0.55
+* start the references, which the operating point otherwise misses at slow, and o1 near the level
+* that the short second-stage devices hold it at, without which ff, 1.08 V and -40 C finds none
+.nodeset v(xa.nb)=0.3 v(xa.x1p)=0.45 v(xa.x1n)=0.45 v(xa.xo.o1p)=0.75 v(xa.xo.o1n)=0.75
++ v(xb.nb)=0.3 v(xb.x1p)=0.45 v(xb.x1n)=0.45 v(xb.xo.o1p)=0.75 v(xb.xo.o1n)=0.75
++ v(xc.nb)=0.3 v(xc.x1p)=0.45 v(xc.x1n)=0.45 v(xc.xo.o1p)=0.75 v(xc.xo.o1n)=0.75
++ v(xd.nb)=0.3 v(xd.x2p)=0.45 v(xd.x2n)=0.45 v(xd.xo.o1p)=0.75 v(xd.xo.o1n)=0.75
++ v(xe.nb)=0.3 v(xe.x2p)=0.45 v(xe.x2n)=0.45 v(xe.xo.o1p)=0.75 v(xe.xo.o1n)=0.75
 * 500 iterations for each gmin step against the default 50, because one step needs more than 200 at
 * ff, 1.08 V and -40 C. The transient fallback never settles with the 1 F and 1 kH parts and ends in
 * what looks like a latch.
