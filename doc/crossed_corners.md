@@ -156,6 +156,51 @@ a ladder error of 0.027, 0.048 and 0.097 mV; the trips deck held its common mode
 of the mid-tap at ff_hot_low and ss_rc_bcs. The trips deck at ff_rc_wcs was stopped unfinished at
 the end of the session.
 
-At ff, 1.08 V and 85 C the start bench finds the integrators' outputs 444 mV from VCM 2 us after
-enable and a device 85 mV short of saturation: the integrators do not start there. The cause is
-not found yet, and the case is listed in `signoff/pending` (crossed_ff_hot_low).
+At ff, 1.08 V and 85 C the OTAs' first stage had no room. Its output o1 sits one second-stage Vsg
+below the low supply, while the tail sits high with ff thresholds at 85 C and the tracking cascode
+bias holds the pair drains a PTAT i*R (0.27 V) above it. The cascodes (m1c, m2c) had 50 to 90 mV
+across them against a Vdsat of 135 mV, and the CMFB pair (mc1) was 30 mV short of saturation because
+its 4/4 um loads held cmf at 0.41 to 0.45 V. The CMFB then pulled the outputs down only slowly from
+their overshoot at enable, and with OTA1's earlier output stage the outputs, still 0.11 V high when
+the start-up hold ended, carried the virtual grounds below VCM through C1 and turned the pairs off
+(the 444 mV). With OTA1's output stage doubled, the start bench read 44.7 mV, most of it the CMFB
+pair's static imbalance. The second-stage PMOS is now short and wide, the CMFB loads are 10/2 um
+against 8/2 um diodes, and OTA2 runs four pair units a side with two fixed load units and two CMFB
+units (`doc/failures.md`). The loops bench also measures its differential and common-mode loops in
+separate AC runs and sets its o1 nodesets to 0.75 V.
+
+The mended circuits (commit ce2f75d, loops bench of commit 3f804ef) read as follows. The runs started
+at 21:43 and 22:22 UTC, two at a time, as
+`signoff sim benches/crossed.toml BENCH --corner ff_hot_low --samples 0 -j 1 --out build/signoff/hot_BENCH_mended`
+for start, `signoff sim signoff/giar.toml BENCH --corner CORNER --samples 0 -j 1 --out build/signoff/BENCH_CORNER`
+for start, offset and timing, and `build/signoff/ns75_loops_CORNER` for the loops bench at every
+corner. The column before the mend is commit 202e19a at ff_hot_low (`build/signoff/hot_loops` and
+`build/signoff/hot_start`).
+
+| Row | Limit | ff_hot_low before | ff_hot_low | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| gbw_int1 (MHz) | at least 6 | 13.66 | 15.44 | 12.89 | 9.81 | 16.13 |
+| pm_int1 (deg) | at least 55 | 55.0 | 64.7 | 68.9 | 72.7 | 65.0 |
+| gbw_int2 (MHz) | at least 6 | 10.61 | 17.63 | 16.02 | 11.73 | 19.17 |
+| pm_int2 (deg) | at least 55 | 66.2 | 75.5 | 81.0 | 87.9 | 76.2 |
+| stable_dm (deg) | at least 45 | 55.0 | 64.7 | 68.9 | 72.7 | 65.0 |
+| stable_cm (deg) | at least 45 | 53.3 | 56.3 | 61.7 | 67.4 | 54.5 |
+| saturation_margin (mV) | at least 50 | -85.0 | 59.6 | 89.2 | 64.5 | 66.9 |
+| bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| cm_start (mV) | at most 50 | 44.7 | 36.9 | 9.6 | 11.3 | 19.4 |
+
+Before the mend the locked corners read a saturation margin of 89.8, 61.8 and 68.5 mV and a CMFB
+margin of 57.4, 64.0 and 49.3 deg at tt, slow and fast. The offset bench (one sample, mismatch off)
+read -0.042, 0.007 and -0.083 mV at tt, slow and fast, against -0.050, 0.007 and -0.073 mV before,
+with 5.0e-8, 2.6e-4 and 3.5e-6 of C_D's charge left against 7.0e-6, 2.5e-6 and 3.0e-6. At slow the
+virtual grounds now settle without the small overshoot they had, with a time constant of about
+29 ns, near the loop's crossover. The timing bench at tt read hold_to_reset 8.79 ns,
+discharge_after_polarity 0.861 ns, dac_clock_after_decision 173.4 ns and therm_window 243.3 ns.
+OTA2 draws 53.6 uA at tt against 48.7 uA before, and OTA1 121.1 uA against 122.0 uA (sums of the
+supply-side device currents at the loops bench's operating point).
+
+At the six other crossed corners the loops bench read saturation margins of 63.7 (ss_hot_high), 90.7
+(ff_cold_low), 95.5 (tt_rc_wcs), 81.8 (tt_rc_bcs), 51.6 (ss_rc_bcs) and 108.6 mV (ff_rc_wcs), a
+least CMFB margin of 58.8 deg and a least differential margin of 65.9 deg, and the start bench read
+cm_start of 6.4 to 12.1 mV. The convert, model, flash, summer and trips benches and the offset
+bench with mismatch were not run on the mended circuits.

@@ -22,6 +22,9 @@ block.
 | A 2 mV shift of one OTA1 input device read 6.1 mV on the offset bench (5.78 mV on an earlier OTA) against the 4.7 mV that 1 + U_ref/VREF gives | The bench measured right after the long reset that starts it from the operating point: the first stage had split by 367 mV in it, and the class-AB sink gates (1 pF, 500 kOhm) came out of it 76 mV apart and settled over microseconds, so the virtual grounds stood 2.8 mV apart instead of 2 | The bench applies a second reset of one half cycle, as in cycle 0, and measures after it: 4.73 mV (`make offset-shift`) |
 | After the loop was re-chosen, the loops bench found no operating point at ff, 1.08 V and -40 C (a crossed corner): gmin and source stepping failed, and the transient start left every OTA with its virtual grounds 0.21 V below VCM and its input pair off | Taken first for the latch that the integrators' start-up hold prevents in the macro, but nodesets on the virtual grounds and the sink gates did not help | See the next row |
 | Holding the virtual grounds at VCM for a first operating point and releasing them for a second did not help the loops bench at ff, 1.08 V and -40 C either | It was not a latch. One dynamic gmin step needs more than 200 Newton iterations against the default limit of 50 (itl2), so every stepping method failed, and the transient fallback never settles with the 1 F and 1 kH injection parts (it ended with 0.21 mA flowing out of the VCM source and the OTA gates 22 mV off their nodes across the chokes). Gmin stepping starts each operating point from zero, so a held first solution is not carried into the second | itl2=500 in the loops bench, after which the seven rows are measured and met at that corner and read as before at tt, slow and fast |
+| At ff, 1.08 V and 85 C (crossed corner ff_hot_low) the loops bench read a saturation margin of -85 mV, and the start bench found the integrators' common mode 444 mV from VCM 2 us after enable (44.7 mV once OTA1's output stage was doubled) | The first stage had no room at the low supply. o1 sits one second-stage Vsg (0.45 V) below the supply, while the tail sits high with ff thresholds at 85 C (0.28 to 0.30 V) and the tracking cascode bias puts the pair drains a PTAT i*R (0.27 V) above it, so the cascodes had 50 to 90 mV against a Vdsat of 135 mV. The 4/4 um CMFB loads needed 0.63 to 0.67 V of Vsg, which held cmf at 0.41 to 0.45 V and left the CMFB pair 30 mV short of saturation and carrying 75% of its tail in OTA1, hence a static common-mode error of about 57 mV. In the start-up hold the CMFB then pulled the outputs down from their overshoot at enable at about 0.4 V/us (cmf at 0.39 V, 7 mV across mc1). With OTA1's earlier output stage they were still 0.11 V high when the hold ended, and falling, they took the virtual grounds through C1 to -0.14 V, which turned the pairs off and started a relaxation cycle of about 4 us | Second-stage PMOS at l=1u with three 10 um fingers a unit (o1 0.14 V higher at that corner), CMFB loads of 10/2 um (m3c) against 8/2 um diodes (mc3), which raise cmf by 0.2 V and centre the CMFB pair, and OTA2 at four pair units a side with two fixed load units and two CMFB units, so that its cascodes run at the density of their bias diode. ff_hot_low then reads 59.6 mV and 36.9 mV, and the mended OTA starts cleanly there even with OTA1's earlier output stage (36.9 mV, as with the doubled stage) |
+| With that mend the loops bench read a common-mode phase margin of -306 deg at fast | The differential and common-mode test signals ran in one AC analysis. In the discharging state the outputs sit apart at the operating point, so below 10 kHz the differential signal returned as common mode up to 19 dB above the common-mode return, and the unwrapped phase turned by a whole cycle on its way to the crossover (a true margin of 54.5 deg). The earlier circuits passed close to the same turn at fast | The loops bench measures the two loops in separate AC runs. On the earlier circuits every figure at tt, slow, fast and ff_hot_low reads as before within 0.2% |
+| With the mend the loops bench found no operating point at ff, 1.08 V and -40 C (ff_cold_low) | Its o1 nodesets of 0.55 V lay 0.2 V below where the shorter second-stage devices hold o1, gmin and source stepping failed, and the transient fallback ended with the input pairs off | o1 nodesets of 0.75 V, after which ff_cold_low reads a saturation margin of 90.7 mV and the other corners read as before |
 
 ## Loop comparator, sampler and flash
 
