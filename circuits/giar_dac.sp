@@ -20,7 +20,7 @@ xisn sn snb vdda vssa sg13g2_inv_2
 
 * dac capacitor and r_d
 xcd ca cb cap_cmim w=44.66u l=44.66u          ; 3 pf, u_ref = 2 r_in c_d vref / t
-xrda ca a vssa rppd w=2u l=14.8u               ; 2 kohm each side, slows the discharge jump on the virtual grounds; 9e-6 of c_d's charge left at slow
+xrda ca a vssa rppd w=2u l=14.8u               ; 2 kohm each side, slows the discharge jump on the virtual grounds
 xrdb cb b vssa rppd w=2u l=14.8u               ; matched to rda
 
 * charge to vref while clk is high

@@ -94,9 +94,12 @@ block.
 | `make converter` at tt on commit 0b3014c with five chains (24 conversions, 587 CPU s each) read dc_error 1.029 mV (limit 1) and a memory figure of 1.22 mV (limit 0.1) | The fit's tap corrections, a constant and a slope in the tap index, left 0.68 mV rms on the twelve calibration inputs. Refitting the same conversions with a curvature in the tap index as well left 0.12 mV rms and read 0.30 mV on the check inputs and 0.21 mV for the memory pair; this column was chosen after reading those check results. On the ideal loop, the 15 calibration inputs that the fit's cap allows for five parameters left a slow-corner check input 2.4 mV off, and 20 or more stayed within 0.25 mV at every corner | The fit takes the curvature column, and the converter bench calibrates on 24 inputs in eight chains (39 conversions a corner) |
 | `make converter` at tt on commit 9924cd4 (the new fit) lost chain 0: a time step too small at 161.077 us, 76.5 ns into the cycle 0 that follows its last conversion (trouble at node xdut.xint1.xbias.enb), 0.6 us before the run's end, so the flash code of that conversion (a calibration input) was never taken and the bench exited 1 | Not found. The stop fell inside the second grid, 0.5 ns between points, in the window of the cycle-0 strobe. It is the first stop with the present timing and options in about 90 transistor conversions | Open. The other 38 conversions, read with the bench's own code on 23 calibration inputs, give dc_error 0.644 mV, a memory figure of 0.049 mV, residue_ratio 0.251 and no wrong decision |
 | The x1 outputs left the cycle-0 reset with about 1.7% of the previous conversion's final x1 (4.9 mV after +0.296 V, -5.3 mV after -0.310 V) and x2 with about 2% of its own, in every chain of the five-chain tt run, so a conversion started from a state set by its predecessor | With the input and output pairs shorted the OTA has no feedback. The class-AB sink gates, which follow the first stage through 1 pF and return to nb through 500 kOhm, and the first-stage outputs on the Miller capacitors keep the previous output level for microseconds, so a differential current flows through the reset switches and leaves its voltage on the integrating capacitors. Equalizing only the sink gates in reset halved the residue (0.9% of x1 in a tt convert run) | The reset also equalizes both sink gates and both first-stage outputs of every OTA. In the next `make converter` at tt, on the circuits of commit e1759ef (eight chains, 39 conversions, all whole) the x1 left after reset was within 0.02% of the previous final x1 and x2 within 0.05%, and the bench read dc_error 0.105 mV, a memory figure of 0.000 mV, residue_ratio 0.211, no wrong decision and no THERM mismatch |
-| The peak of x1 per side in the conversions after full scale of the other sign read 0.364 V at tt (limit 0.3 V), and 0.297 to 0.366 V in conversions with no full-scale predecessor; 0.352 V after the reset was mended | It comes from the DAC discharge in every cycle: the virtual grounds jump by 0.15 to 0.2 V per side within 3 ns and x1 follows them through C1 before the OTA responds, then both settle over about 50 ns | Open in the circuits; see the next rows |
-| In one DAC discharge at the loop's largest x1 (0.5 V differential) a discharge bench read x1 at 0.404, 0.382 and 0.424 V per side at tt, slow and fast, from 0.260, 0.252 and 0.274 V before it | Charge sharing: in the first 2 ns the DAC moves about 0.2 pC onto the 1.4 pF that each virtual ground sees, before OTA1's output devices move. More first-stage current or a smaller Miller capacitor did not change the jump | Tried in a separate work tree, not merged (next row) |
-| Attempts on the jump, each in that discharge bench: R_D of 2 and 3 kOhm alone (0.380 and 0.363 V at tt, 1.8e-4 and 1.3e-4 of the charge left on C_D at slow against 1e-4); 4 pF across the virtual grounds alone (0.320 V at tt, 3.8e-4 left at slow); 2 to 3 pF across x1p and x1n (the outputs ring); more pair current (0.425 V at tt); the output stage at 1.5 times (1.3e-4 left at slow) | A longer pulse or a lower feedback factor leaves charge at slow, where OTA1 takes about 20 ns to bring the virtual grounds back | The combination R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output stage at twice its default (ns=16, n5=8, rl=7.6u) read 0.307, 0.294 and 0.324 V per side in the discharge bench, 7.9e-6 to 8.9e-6 left on C_D, and in the plain convert deck per-conversion peaks of at most 0.255, 0.238 and 0.277 V at tt, slow and fast, with the offset (0.962 mV), loops, start and timing rows met at every corner, 234.3 uW and a design-coefficient error of 5.87 mV at tt. It was not merged: the convert and model benches were not run on it before this session's CI run, it moves the DAC centroid about 5 ns later, which costs the slow model row, and what is left of the jump with OTA1's output common mode (24 mV above VCM at fast) still exceeds 0.3 V at tt and fast at the loop's largest x1 |
+| The peak of x1 per side in the conversions after full scale of the other sign read 0.364 V at tt (limit 0.3 V), and 0.297 to 0.366 V in conversions with no full-scale predecessor; 0.352 V after the reset was mended | It comes from the DAC discharge in every cycle: the virtual grounds jump by 0.15 to 0.2 V per side within 3 ns and x1 follows them through C1 before the OTA responds, then both settle over about 50 ns | Mended in the circuits; see the next rows |
+| In one DAC discharge at the loop's largest x1 (0.5 V differential) a discharge bench read x1 at 0.404, 0.382 and 0.424 V per side at tt, slow and fast, from 0.260, 0.252 and 0.274 V before it | Charge sharing: in the first 2 ns the DAC moves about 0.2 pC onto the 1.4 pF that each virtual ground sees, before OTA1's output devices move. More first-stage current or a smaller Miller capacitor did not change the jump | See the next row |
+| Attempts on the jump, each in that discharge bench: R_D of 2 and 3 kOhm alone (0.380 and 0.363 V at tt, 1.8e-4 and 1.3e-4 of the charge left on C_D at slow against 1e-4); 4 pF across the virtual grounds alone (0.320 V at tt, 3.8e-4 left at slow); 2 to 3 pF across x1p and x1n (the outputs ring); more pair current (0.425 V at tt); the output stage at 1.5 times (1.3e-4 left at slow) | A longer pulse or a lower feedback factor leaves charge at slow, where OTA1 takes about 20 ns to bring the virtual grounds back | The combination R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output stage at twice its default (ns=16, n5=8, rl=7.6u) read 0.307, 0.294 and 0.324 V per side in the discharge bench, 7.9e-6 to 8.9e-6 left on C_D, and in the plain convert deck per-conversion peaks of at most 0.255, 0.238 and 0.277 V at tt, slow and fast, with the offset (0.962 mV), loops, start and timing rows met at every corner, 234.3 uW and a design-coefficient error of 5.87 mV at tt. It is in the circuits from commit 202e19a on, with the rows below. On the merged circuits of commit a90d029 (the OTA mend for ff, 1.08 V and 85 C included) the convert bench read x1 peaks of 0.256, 0.254 and 0.273 V per side at tt, slow and fast, every conversion of every chain, and the model bench 71.33, 67.91 and 71.56 dB (signoff sim convert and model at each corner, 2026-12-21) |
+| With OTA1's output stage doubled and its zero resistor at 7.6 um, the loops bench read pm_int1 55.07 deg at fast against 55 | The resistor had been halved with gm5 doubled, which kept the zero near 1/gm5, where it gives no phase lead | Zero resistor at 13.3 um, near 1.75/gm5: 61.3 deg at fast and 71.9 deg at slow; 9.5 and 11.4 um read 57.3 and 59.4 deg at fast (loops bench at fast and slow for each length, circuits of commit 202e19a) |
+| With that mend the convert bench read error_mv 8.154 mV at tt against 8 (function_tt), a gain 2.2% low at every check input | The model's block runs gave an input gain 1/(R_in C1) of 876,209 against 900,900 1/s in the design, and a DAC step on x1 0.5% under 0.3 V, so R_in C_D came out 2.3% above the value behind the design coefficients; on the circuits before, the excess was 1.5% (5.51 mV in the CI run of commit c1ee563) | R_in at 419.6 um in place of 429.2 um: input gain 895,802 1/s at tt and a ratio to the DAC step within 0.02% of the design (model bench at tt), then error_mv 0.428 mV in the convert bench at tt on commit a90d029 |
+| After the OTA mend for ff, 1.08 V and 85 C the offset bench read 4.2e-4 of C_D's charge left at the clock rise at slow against 1e-4 (dac_complete), 8.9e-6 at tt and 3.7e-6 at fast | The longer second-stage input fingers load o1, and OTA1 now brings the virtual grounds back monotonically with a time constant near 29 ns at slow. Before, they overshot slightly and crossed zero near the measuring point | Open. OTA1's compensation capacitor at 34.6, 33.5, 32.5 and 31.0 um (38.7 um now, zero resistor 13.3 um except 15.2 um at 32.5 um) read 1.0e-4, 6.1e-5, 4.8e-5 and 1.5e-5 left at slow and pm_int1 62.2, 59.3, 57.8 and 52.5 deg at fast (offset bench at slow, loops bench at fast, circuits of commit a90d029). 33.5 um meets both, but the convert and model benches were not run on it (signoff/pending) |
 | The production fit on 64 calibration inputs spaced evenly over the range read 54.2 dB at slow on the ideal loop, against 68 to 69 dB for other sets of the same size | The held residue repeats every 0.3 to 0.5 mV of input, and an even 12 mV spacing sampled it at nearly one phase, so the levels of the wide outer bins missed their centroids | Each calibration input is moved by up to 1 mV by a golden-ratio sequence; 128 inputs then read 68.5 to 68.8 dB at slow for four phases of the sequence |
 
 ## Simulation time
