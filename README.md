@@ -287,6 +287,25 @@ residue_ratio 0.200, model_residue_ratio 0.398 (transistor-to-model ratio 1.138)
 power 186.46 uW, no wrong decision, no THERM mismatch and no rerun, and an x1 peak of 0.364 V per
 side, over the row. Its three chains took 30 CPU minutes each.
 
+On the circuits of commit a90d029 (the x1 mend, the OTA mend for ff, 1.08 V and 85 C, and the
+trimmed input resistors) the bench ran at tt, slow and fast side by side (`signoff sim
+signoff/giar.toml convert --corner C`, 2026-12-21 from 22:17 UTC, next to up to 20 other
+ngspice jobs on 8 cores):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| dc_error_mv | 0.056 | 0.090 | 0.105 |
+| model_gap_mv | 0.110 | 0.269 | 0.098 |
+| residue_ratio | 0.190 | 0.213 | 0.325 |
+| model_residue_ratio | 0.592 | 0.122 | 0.326 |
+| error_mv (design coefficients) | 0.428 | 62.3 | 81.7 |
+| x1_peak_v | 0.256 | 0.254 | 0.273 |
+| power_uw | 239.0 | 134.2 | 386.4 |
+| wrong decisions, THERM mismatches, reruns | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU seconds a conversion | 700 | 730 | 727 |
+
+The design coefficients are judged at tt only, where the RC product is nominal.
+
 Earlier runs of the former converter bench (`make converter` before the model existed, fitted on
 24 transistor calibration inputs) read dc_error 1.232, 1.029, 0.644 and 0.105 mV at tt as the fit
 and the integrators' reset were mended (commits aa9852c, 0b3014c, 9924cd4 and e1759ef), and a

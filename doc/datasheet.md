@@ -185,22 +185,30 @@ an estimate: the input-referred density of integrator 1 with its input resistors
 loads from .noise over 5 to 50 kHz, with OTA1's share counted 1 + U_ref/VREF times because C_D
 returns the virtual ground's noise every cycle, the density of integrator 2 referred to x1, and
 the DAC's kT/C as 2kT/C_D per charge. The model applies them as a seeded sequence. Through the
-triangular weighting of one conversion (about 4/(3N) of each cycle's noise) they give, in the CI
-run of commit c1ee563:
+triangular weighting of one conversion (about 4/(3N) of each cycle's noise) they give, in the
+model bench at each corner on commit a90d029 (`signoff sim signoff/giar.toml model --corner C`):
 
 | Corner | Input resistors and OTA1 (uV rms) | DAC kT/C (uV rms) | Total (uV rms) |
 |---|---|---|---|
-| tt | 11.24 | 10.24 | 15.20 |
-| slow | 10.89 | 10.35 | 15.02 |
-| fast | 11.45 | 9.65 | 14.97 |
+| tt | 11.54 | 10.11 | 15.34 |
+| slow | 11.22 | 10.22 | 15.18 |
+| fast | 11.70 | 9.51 | 15.07 |
+
+The same runs read the model SNDR with and without noise:
+
+| Corner | With noise (dB) | Without noise (dB) | Unrounded registers, with noise (dB) |
+|---|---|---|---|
+| tt | 71.33 | 71.80 | 71.36 |
+| slow | 67.91 | 68.30 | 68.02 |
+| fast | 71.56 | 72.91 | 71.69 |
 
 ## Power and area
 
 | Corner | Power while converting (uW) | Source |
 |---|---|---|
-| tt, 1.2 V | 186.4 | convert bench, CI run of commit c1ee563 |
-| slow, 1.08 V | 105.2 | convert bench, same run |
-| fast, 1.32 V | 300.9 | convert bench, same run |
+| tt, 1.2 V | 239.0 | convert bench at tt on commit a90d029 |
+| slow, 1.08 V | 134.2 | convert bench at slow, same commit |
+| fast, 1.32 V | 386.4 | convert bench at fast, same commit |
 
 Power counts VDDA, VREF and VCM over the converted conversions. The specification limits it at
 typical and 1.2 V only (250 uW). The flash comparator is drawn at
@@ -215,6 +223,8 @@ The curves come from the model's long records (`make model-long` on commit 43d0f
 block parameters from each corner's own runs, production fit on the model's calibration
 conversions), drawn by `giar/plots.py`. The DC sweep has 4096 inputs over ±0.396 V without
 noise; the spectrum is one coherent record of 16384 conversions with noise.
+These records were not rerun on the circuits of commit a90d029 (the x1 and OTA mends and the
+trimmed input resistors), so the curves and the table below show the circuits before them.
 
 | Corner | INL (LSB12) | DNL (LSB12) | SNDR, 16384 conversions (dB) |
 |---|---|---|---|
