@@ -24,10 +24,9 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - No decision at the edge that starts cycle 0. The integrators are reset while CLK is high
        and v[0] = sgn(b u) is decided late in that half cycle, on the reset state. The loop
        model uses the same rule.
-     - model test ``test_first_decision_from_reset_follows_the_input``; the converter bench
-       (check inputs after full scale of the other sign, peaks of x1 and x2 per side within
-       0.3 V) is not in CI yet; at tt it read 0.364 V for x1 (``make converter``, commit
-       aa9852c), over the limit (pending).
+     - model test ``test_first_decision_from_reset_follows_the_input``; the convert bench puts
+       check inputs right after full scale of the other sign at every corner, row x1_swing
+       (0.3 V per side).
    * - 2
      - Ladder centred at 0.25 V against a residue held at VCM: thresholds collapse or scale with
        the corner, unseen by the DC rows.
@@ -267,12 +266,12 @@ Its findings and their cover:
      - x1 peaks at 0.35 V per side against the 0.3 V of the plan, in every DAC discharge, where
        the virtual grounds jump by 0.15 to 0.2 V before the OTA responds.
      - moderate
-     - Not in the circuits yet. R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output
-       stage doubled cut the jump to a third in a separate work tree (at most 0.277 V per side in
-       the plain convert deck at every corner), not merged before the convert and model benches
-       ran on it (``doc/failures.md``).
-     - convert bench, row x1_swing (0.364, 0.346 and 0.398 V at tt, slow and fast, CI run of
-       commit c1ee563); listed in ``signoff/pending``.
+     - R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output stage doubled, with its
+       zero resistor at 13.3 um and the input resistors trimmed to keep R_in C_D at the design
+       value (``doc/failures.md``).
+     - convert bench, row x1_swing: 0.256, 0.254 and 0.273 V at tt, slow and fast on commit
+       a90d029 (README, Convert bench); row dac_complete from the offset bench, missed at slow
+       (4.2e-4 against 1e-4) and listed in ``signoff/pending``.
    * - M8
      - A converter bench beside the convert deck at every corner does not fit a CI bound near an
        hour, and a command bench's own ngspice runs take one of signoff's jobs each, so 23
@@ -280,7 +279,7 @@ Its findings and their cover:
      - serious
      - One command bench, convert, carries every converter row: three chains a corner of three
        conversions each, started with the block runs of the model beside them; the Makefile
-       gives the macro's signoff run five jobs.
+       gives the macro's signoff run seven jobs.
      - README, Simulation time: each bench's wall time and the run's CPU time.
    * - M9
      - A fit of every tap is rank deficient at tt and slow, where codes 0 and 7 never occur, and a
