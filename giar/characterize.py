@@ -5,6 +5,9 @@ judges at that corner. The loop path is taken from a transient of both integrato
 the summer through two short conversions with decisions of the loop model; gain loss and lag from
 an AC run of each integrator; noise from .noise; trip points and sampler gain from the trips deck.
 """
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -426,8 +429,51 @@ echo "weight_a2 = $&weight_a2"
         raise CharacterizeError(f"summer: no {missing} printed") from None
 
 
+# block runs at one corner, shared by the benches that need them (model, convert, model_long)
+SHARED = ROOT / "build/blocks"
+SOURCES = ["circuits/*.sp", "benches/*.sp", "rtl/*.sv", "giar/*.py"]
+
+
+def block_key(header, netlist, corner, temp):
+    """Digest of everything the block runs depend on: the corner, the header and netlist that
+    signoff wrote (comment lines left out, since they name the bench), and the project's sources."""
+    digest = hashlib.sha256(f"{corner} {temp}\n".encode())
+    for path in (header, netlist):
+        for line in Path(path).read_text().splitlines():
+            if not line.startswith("*"):
+                digest.update(line.encode() + b"\n")
+    for pattern in SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared(folder, header, netlist, corner, temp):
+    """characterize() once for every bench at the same corner and sources: the first bench runs
+    the decks under SHARED while the others wait on its lock, then read its result."""
+    runs = SHARED / block_key(header, netlist, corner, temp)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    saved = runs / "blocks.json"
+    with open(runs.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            data = json.loads(saved.read_text())
+            how = "read"
+        else:
+            result, figures = characterize(runs, header, netlist, corner, temp)
+            runs.mkdir(parents=True, exist_ok=True)
+            data = {"params": {k: float(v) for k, v in result.items()},
+                    "figures": {k: float(v) for k, v in figures.items()}}
+            saved.write_text(json.dumps(data, indent=1))
+            how = "ran"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "shared.txt").write_text(f"block runs {how} in {runs}\n")
+    print(f"block runs {how} in {runs}")
+    return data["params"], data["figures"]
+
+
 def from_environment(folder):
-    """characterize() at signoff's corner."""
+    """The block runs at signoff's corner, shared between benches."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -435,7 +481,7 @@ def from_environment(folder):
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise CharacterizeError(f"{missing} is not set: run under signoff") from None
-    return characterize(folder, header, netlist, corner, temp)
+    return shared(folder, header, netlist, corner, temp)
 
 
 def main():

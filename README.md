@@ -328,6 +328,13 @@ runs at its corner (`giar/characterize.py`, through signoff's header and netlist
 | the trips deck | sampler gain and trip points |
 | .noise of each integrator from 5 to 50 kHz, and of one input-size rppd against 4kTR | input-referred density (the first OTA's share scaled by 1 + U_ref/VREF, which C_D returns every cycle), x1 density; the bench fails if the resistor makes less than 0.8 or more than 1.25 of its thermal noise |
 
+The model and convert benches at one corner use one set of block runs. They are run under
+`build/blocks/` in a folder named by a digest of signoff's header and netlist (comment lines left
+out) and of the project's circuits, benches and sources: the first bench to ask runs them while
+the other waits on the folder's lock, then reads the same result, and each bench's own folder
+says which it did (`blocks/shared.txt`). In CI this saves three of the six block runs, about 8 CPU
+minutes each.
+
 The noise is an estimate from .noise plus the DAC's kT/C (2kT/C_D per charge), applied in the
 transient as a seeded sequence, because devices are silent in a transient. The bench fits the
 production registers on the model's conversions of the calibration inputs and prints the SNDR of
