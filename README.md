@@ -332,8 +332,8 @@ The model and convert benches at one corner use one set of block runs. They are 
 `build/blocks/` in a folder named by a digest of signoff's header and netlist (comment lines left
 out) and of the project's circuits, benches and sources: the first bench to ask runs them while
 the other waits on the folder's lock, then reads the same result, and each bench's own folder
-says which it did (`blocks/shared.txt`). In CI this saves three of the six block runs, about 8 CPU
-minutes each.
+says which it did (`blocks/shared.txt`). In CI this saves three of the six block runs that the
+two benches made before at tt, slow and fast.
 
 The noise is an estimate from .noise plus the DAC's kT/C (2kT/C_D per charge), applied in the
 transient as a seeded sequence, because devices are silent in a transient. The bench fits the
