@@ -204,5 +204,36 @@ supply-side device currents at the loops bench's operating point).
 At the six other crossed corners the loops bench read saturation margins of 63.7 (ss_hot_high), 90.7
 (ff_cold_low), 95.5 (tt_rc_wcs), 81.8 (tt_rc_bcs), 51.6 (ss_rc_bcs) and 108.6 mV (ff_rc_wcs), a
 least CMFB margin of 58.8 deg and a least differential margin of 65.9 deg, and the start bench read
-cm_start of 6.4 to 12.1 mV. The convert, model, flash, summer and trips benches and the offset
-bench with mismatch were not run on the mended circuits.
+cm_start of 6.4 to 12.1 mV.
+
+## Final circuits
+
+The circuits of commit a90d029 add OTA1's zero resistor at 13.3 um and the trimmed input resistors
+to the mended OTA. `make crossed CROSSED_BENCHES="loops start offset timing" CROSSED_JOBS=3` ran
+the four benches whose blocks changed at all seven crossings (2026-12-21 from 23:10 UTC) and missed
+no row:
+
+| Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|---|---|---|
+| gbw_int1 (MHz) | at least 6 | 12.01 | 17.52 | 12.50 | 16.87 | 17.15 | 15.77 | 13.46 |
+| pm_int1 (deg) | at least 55 | 78.9 | 73.0 | 79.3 | 72.8 | 71.3 | 73.3 | 78.9 |
+| gbw_int2 (MHz) | at least 6 | 13.29 | 19.78 | 14.21 | 18.31 | 17.63 | 17.14 | 15.27 |
+| pm_int2 (deg) | at least 55 | 84.2 | 77.1 | 84.7 | 76.9 | 75.5 | 77.5 | 84.0 |
+| stable_dm (deg) | at least 45 | 78.9 | 73.0 | 79.3 | 72.8 | 71.3 | 73.3 | 78.9 |
+| stable_cm (deg) | at least 45 | 66.3 | 61.0 | 66.4 | 60.8 | 58.3 | 62.7 | 64.1 |
+| saturation_margin (mV) | at least 50 | 63.7 | 90.7 | 95.5 | 81.8 | 59.6 | 51.6 | 108.6 |
+| bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| cm_start (mV) | at most 50 | 12.1 | 6.4 | 9.4 | 10.3 | 36.9 | 7.5 | 11.9 |
+| dac_complete | at most 1e-4 | 7.4e-5 | 2.9e-7 | 7.5e-5 | 2.3e-7 | 8.4e-6 | 3.4e-8 | 5.3e-5 |
+| hold_to_reset (ns) | at least 5 | 10.75 | 7.44 | 10.86 | 7.17 | 7.61 | 7.44 | 10.42 |
+| discharge_after_polarity (ns) | at least 0.5 | 0.929 | 0.802 | 0.866 | 0.855 | 0.731 | 0.989 | 0.753 |
+| dac_clock_after_decision (ns) | at least 1 | 158.5 | 186.5 | 158.0 | 187.2 | 185.8 | 186.9 | 158.6 |
+| therm_window (ns) | at least 20 | 243.9 | 243.8 | 243.3 | 244.4 | 243.0 | 242.2 | 245.2 |
+
+The flash, its ladder, the sampler and the comparator did not change after commit c1ee563, so the
+flash bench and the trips deck at the crossings stand as run above. The convert and model benches
+ran on the same circuits at tt, slow and fast only (README, Convert bench).
+
+In all, the crossings found one failure: at ff, 1.08 V and 85 C the OTAs' first stage had no
+room, so the integrators did not start (cm_start 444 mV, saturation margin -85 mV). It is mended,
+and the case stays in `make crossed` as the corner ff_hot_low.
