@@ -253,6 +253,16 @@ seconds a conversion at tt, slow and fast, the whole run 509 CPU minutes (121.3 
 time on a machine shared with other ngspice jobs for its first 70 minutes), so the 75 minutes
 that CI is held to were not met there either.
 
+## Mismatch runs
+
+`make mismatch` runs the offset and flash benches with 200 mismatch samples each at tt. The flash
+bench ran on commit c01d964, whose flash, ladder and sampler are those of the present circuits
+(`signoff sim signoff/giar.toml flash --corner tt --samples 200 -j 2`, 2026-12-21 from 20:40 UTC):
+flash_offset_sigma 5.49 mV (limit 8 mV), samples from -14.0 to 16.0 mV, against 4.75 mV over the
+30 samples of CI; the ladder error over the same samples reached 0.62 mV (sigma 0.10 mV). The
+offset bench's 200 samples on the circuits of commit a90d029 are in `signoff/pending` until their
+run is recorded here.
+
 ## Convert bench
 
 The convert bench (`giar/converter.py`) is one command bench that judges the whole converter on
