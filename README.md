@@ -24,57 +24,54 @@ the reference manual.
 
 ## Results
 
-The tables are signoff's spec tables from the CI run of commit c1ee563 (`.ci/run` on a clean
-clone with an empty HOME, 8 cores). Its spec rows read `OPEN` for `signoff/giar.toml` (34 of 36
-items met, both misses on the pending list) and `SIGNOFF PASS` for `signoff/giar_flash.toml`, but
-the run failed (exit 2) after 121.3 minutes and 509 CPU minutes: the planted circuit fault
-int2_capacitor_quarter could not be judged, because signoff judges a fault only on a row met at
-every corner and sndr_model misses at slow. Its `[[fault]]` entry now waits in `signoff/pending`.
-During the run's first 70 minutes a separate work tree ran up to four more ngspice jobs on the
-same machine; the spec phase took 88.5 minutes on five signoff jobs, which left the fast convert
-corner and the flow to the end, before the faults phase of 32 minutes. The commits after it
-restore seven jobs and drop that fault's three model runs; CI was not rerun on them. The flash
-comparator and ladder are simulated from their extracted layouts in both configurations, every
-other block from its schematic with estimated wire loads; signoff labels a bench with any
-schematic block "on the schematic". The model rows are figures of the real-number model with
-block parameters from that run's own simulations at the same corner.
+The tables are signoff's spec tables from the CI run of commit f9acbe1 (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, nothing else running), which exited 0 after 65.2 minutes of
+wall time and 437 CPU minutes. Its spec rows read `OPEN` for `signoff/giar.toml` (35 of 37 items
+met, both misses on the pending list) and `SIGNOFF PASS` for `signoff/giar_flash.toml`; the
+planted faults of both were caught. The flash comparator and ladder are simulated from their
+extracted layouts in both configurations, every other block from its schematic with estimated
+wire loads; signoff labels a bench with any schematic block "on the schematic". The model rows
+are figures of the real-number model with block parameters from that run's own simulations at
+the same corner. The landing CI run of commit c01d964, on the circuits before the x1 and OTA
+mends, passed in 74.2 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 67.908 | dB | slow | 67.908 | 72.33 | missed on the schematic |
-| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 67.908 | dB | slow | 67.908 | 72.33 | missed on the schematic (stretch) |
-| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 5.5075 | mV | tt | 5.5075 | 5.5075 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 186.45 | uW | tt | 186.45 | 186.45 | met on the schematic |
-| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.3314 | mV | slow | 0.0824 | 0.3314 | met on the schematic |
-| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.4045 |  | fast | 0.1233 | 0.4045 | met on the schematic |
-| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.8423 | mV | slow | 0.061 | 0.8423 | met on the schematic |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.95563 | mV | tt, sigma of 30 samples | 0.95563 | 0.95563 | met on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 67.91 | dB | slow | 67.91 | 71.557 | missed on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 67.91 | dB | slow | 67.91 | 71.557 | missed on the schematic (stretch) |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 0.4281 | mV | tt | 0.4281 | 0.4281 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 239 | uW | tt | 239 | 239 | met on the schematic |
+| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.1048 | mV | fast | 0.0555 | 0.1048 | met on the schematic |
+| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3254 |  | fast | 0.1901 | 0.3254 | met on the schematic |
+| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.2686 | mV | slow | 0.0977 | 0.2686 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.99007 | mV | tt, sigma of 30 samples | 0.99007 | 0.99007 | met on the schematic |
 | Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5533 | MHz | slow | 8.5533 | 8.5533 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 75.1 | deg | slow | 75.1 | 75.1 | met on the schematic |
-| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 6.9539 | MHz | slow | 6.9539 | 6.9539 | met on the schematic |
-| Second integrator loop phase margin | at least 55 | 79.683 | deg | slow | 79.683 | 79.683 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.228 | deg | fast | 57.228 | 75.1 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 49.271 | deg | fast | 49.271 | 64.005 | met on the schematic |
-| Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 0.99999 |  | slow | 0.99999 | 1 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 10.81 | MHz | slow | 10.81 | 10.81 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 80.217 | deg | slow | 80.217 | 80.217 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 11.735 | MHz | slow | 11.735 | 11.735 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 87.851 | deg | slow | 87.851 | 87.851 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 71.735 | deg | fast | 71.735 | 80.217 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 56.632 | deg | fast | 56.632 | 69.301 | met on the schematic |
+| Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 1 |  | slow | 1 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 15.819 | ns | tt | 15.819 | 15.819 | met |
 | Worst hold slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 0.099 | ns | tt | 0.099 | 0.099 | met |
 | Routing and DRC violations of the routed conversion control | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.824 | mV | slow | 61.824 | 89.787 | met on the schematic |
+| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 64.49 | mV | slow | 64.49 | 89.219 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
 | Comparator input against the input at dc, largest deviation from the endpoint line over its span | at most 1 | 7.1702e-08 | % | fast | 2.2224e-08 | 7.1702e-08 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 27.87 | mV | fast | 3.5738 | 27.87 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.383 | mV | fast | 9.5708 | 19.383 | met on the schematic |
 | Loop decisions against the summer input by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.3976 | V | fast | 0.3456 | 0.3976 | missed on the schematic |
-| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4024 |  | tt | 0.0162 | 0.4024 | met on the schematic |
+| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.2732 | V | fast | 0.2539 | 0.2732 | met on the schematic |
+| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.5922 |  | tt | 0.1217 | 0.5922 | met on the schematic |
 | Flash codes outside the held residue's bin by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor chains rerun with the time-step grid shifted after a stop | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 6.995 | ns | fast | 6.995 | 11.847 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.638 | ns | tt | 0.638 | 1.136 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.37 | ns | slow | 155.37 | 187.89 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.9 | ns | slow | 240.9 | 245 | met on the schematic |
+| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 0.00042445 |  | slow | 3.6595e-06 | 0.00042445 | missed on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.003 | ns | fast | 7.003 | 11.916 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 0.861 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.42 | ns | slow | 155.42 | 187.91 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.83 | ns | slow | 240.83 | 245 | met on the schematic |
 | BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.11 | ns | slow | 249.11 | 249.65 | met on the schematic |
 | BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
@@ -242,16 +239,28 @@ adds 12% of time points.
 
 CI therefore cannot reach the 30 minutes that the specification aims at. The convert bench runs
 nine transistor conversions a corner (three chains of a settling conversion and two inputs), 27
-in all at about 11 CPU minutes each with the finer grid, 300 CPU minutes, plus its block runs (8
-CPU minutes a corner). The model bench takes about 10 CPU minutes a corner and its planted fault
-as much again; the offset bench's 30 samples about 50; the timing bench and its fault, the loops,
-start, flash and summer benches, the logic bench and the flow about 100 more; and the flash's own
-configuration 24 on its own core. That is about 550 CPU minutes, 69 minutes on 8 cores if every
-core were busy all the time, against a three-conversion chain of about 34 CPU minutes on the
-critical path. In the CI run of commit c1ee563 the convert chains took 670, 687 and 739 CPU
-seconds a conversion at tt, slow and fast, the whole run 509 CPU minutes (121.3 minutes of wall
-time on a machine shared with other ngspice jobs for its first 70 minutes), so the 75 minutes
-that CI is held to were not met there either.
+in all at about 10 CPU minutes each, some 270 CPU minutes, and the model and convert benches
+share one set of block runs a corner. In the CI run of commit f9acbe1 (started 23:35 UTC on
+2026-12-21, nothing else on the machine) the whole run took 65.2 minutes of wall time and 437 CPU
+minutes, against 75 minutes allowed. The convert chains took 590, 602 and 614 CPU seconds a
+conversion at tt, slow and fast. Each bench's wall time, from the first to the last file of its
+run folder:
+
+| Bench | tt | slow | fast | Started |
+|---|---|---|---|---|
+| convert | 52.9 min | 53.5 min | 54.1 min | at once |
+| model | 20.9 min | 25.6 min | 21.0 min | at once, waits on the shared block runs |
+| offset (nominal and 30 samples at tt) | 54 min in all | | | at once |
+| flash (30 samples at tt) | 7.2 min in all | | | after 40 minutes |
+| loops | 1.1 min | 1.0 min | 1.1 min | after 47 minutes |
+| start | 1.9 min | 2.3 min | 2.6 min | after 47 minutes |
+| timing | 1.6 min | 1.4 min | 1.3 min | after 54 minutes |
+| summer, logic | under 0.3 min | | | after 49 minutes |
+| flow | 15.1 min | | | after 49 minutes, last to end |
+| giar_flash.toml, spec | 37.1 min | | | at once, on its own core |
+
+The faults took 73 s for the macro's configuration and 206 s for the flash's. The flow started
+late and ran alone for its last ten minutes, so about ten minutes of the run used one core.
 
 ## Mismatch runs
 
