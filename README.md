@@ -260,7 +260,7 @@ run folder:
 | giar_flash.toml, spec | 37.1 min | | | at once, on its own core |
 
 The faults took 73 s for the macro's configuration and 206 s for the flash's. The flow started
-late and ran alone for its last ten minutes, so about ten minutes of the run used one core.
+late and ran alone for its last nine minutes, so about nine minutes of the run used one core.
 
 ## Mismatch runs
 
