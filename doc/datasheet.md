@@ -218,18 +218,17 @@ not drawn yet. giar_ctrl routes to 3298 cells besides fill in the kit's stock fl
 
 ## Curves
 
-The curves come from the model's long records (`make model-long` on commit 43d0fcf, whose circuits are those of c1ee563,
-block parameters from each corner's own runs, production fit on the model's calibration
-conversions), drawn by `giar/plots.py`. The DC sweep has 4096 inputs over ±0.396 V without
-noise; the spectrum is one coherent record of 16384 conversions with noise.
-These records were not rerun on the circuits of commit a90d029 (the x1 and OTA mends and the
-trimmed input resistors), so the curves and the table below show the circuits before them.
+The curves come from the model's long records (`make model-long` on commit 5888891, whose circuits
+are those of a90d029, 2026-12-22 from 00:47 UTC, block parameters from each corner's own runs,
+production fit on the model's calibration conversions), drawn by `giar/plots.py`. The DC sweep has
+4096 inputs over ±0.396 V without noise; the spectrum is one coherent record of 16384 conversions
+with noise.
 
 | Corner | INL (LSB12) | DNL (LSB12) | SNDR, 16384 conversions (dB) |
 |---|---|---|---|
-| tt | 1.00 | 1.02 | 70.88 |
-| slow | 1.30 | 1.40 | 68.06 |
-| fast | 1.44 | 1.65 | 72.51 |
+| tt | 0.74 | 0.75 | 70.88 |
+| slow | 0.84 | 1.15 | 67.98 |
+| fast | 1.68 | 1.69 | 71.54 |
 
 LSB12 is full scale over 4096 (195 uV). INL is taken against the endpoint line and DNL between
 neighbouring inputs of the sweep, so both include the residue's quantization, which the flash
