@@ -93,3 +93,13 @@ def test_ota1_copies_carry_the_integrators_sizes():
         if words and words[0] == "xo1":
             start = dict(w.split("=", 1) for w in words[1:] if "=" in w)
     assert start == ota1
+
+
+def test_noise_check_resistor_is_the_input_resistor(tmp_path):
+    """The ac deck's rppd stands in for R_in in the noise estimate, so it must keep xrip's size."""
+    from giar import characterize
+
+    deck = tmp_path / "ac.sp"
+    deck.write_text(characterize.ac_deck("header.spice", "cells.spice"))
+    check = devices(deck, None)["xrcheck"]
+    assert check == devices(BLOCK["giar_int1"], "giar_int1")["xrip"]
