@@ -29,7 +29,7 @@ vcmi cmi 0 dc 0 ac 1
 
 .subckt open1 vdda en vcm vref clk den rst lo dmp dmn cmi rep
 xb vdda lo en nb giar_bias
-xo vdda lo nb vcm gip gin x1p x1n cms cmg lo vdda giar_ota ns=16 n5=8 rl=13.3u
+xo vdda lo nb vcm gip gin x1p x1n cms cmg lo vdda giar_ota ns=16 n5=8 cw=33.5u rl=13.3u
 lbp gip vgn 1k
 cbp gip dmp 1
 lbn gin vgp 1k

@@ -62,6 +62,25 @@ vgriden griden 0 pwl(0 0 250n 0 250.1n 0 250.2n 0 250.3n 0 250.4n 0 250.5n 0 250
 + 304n 0 1u 0)
 rgriden griden 0 1k
 
+* A fourth grid, a point every ns of the supply ramp. Below about 0.6 V the logic's undecided
+* nodes sit near mid-rail, where every gate has its highest gain, and the convert deck at slow
+* stopped there with a time step too small at 92.5 ns, before any clock edge.
+vgridup gridup 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0
++ 14n 0 15n 0 16n 0 17n 0 18n 0 19n 0 20n 0 21n 0 22n 0 23n 0 24n 0 25n 0 26n 0 27n 0 28n 0 29n 0
++ 30n 0 31n 0 32n 0 33n 0 34n 0 35n 0 36n 0 37n 0 38n 0 39n 0 40n 0 41n 0 42n 0 43n 0 44n 0 45n 0
++ 46n 0 47n 0 48n 0 49n 0 50n 0 51n 0 52n 0 53n 0 54n 0 55n 0 56n 0 57n 0 58n 0 59n 0 60n 0 61n 0
++ 62n 0 63n 0 64n 0 65n 0 66n 0 67n 0 68n 0 69n 0 70n 0 71n 0 72n 0 73n 0 74n 0 75n 0 76n 0 77n 0
++ 78n 0 79n 0 80n 0 81n 0 82n 0 83n 0 84n 0 85n 0 86n 0 87n 0 88n 0 89n 0 90n 0 91n 0 92n 0 93n 0
++ 94n 0 95n 0 96n 0 97n 0 98n 0 99n 0 100n 0 101n 0 102n 0 103n 0 104n 0 105n 0 106n 0 107n 0
++ 108n 0 109n 0 110n 0 111n 0 112n 0 113n 0 114n 0 115n 0 116n 0 117n 0 118n 0 119n 0 120n 0 121n 0
++ 122n 0 123n 0 124n 0 125n 0 126n 0 127n 0 128n 0 129n 0 130n 0 131n 0 132n 0 133n 0 134n 0 135n 0
++ 136n 0 137n 0 138n 0 139n 0 140n 0 141n 0 142n 0 143n 0 144n 0 145n 0 146n 0 147n 0 148n 0 149n 0
++ 150n 0 151n 0 152n 0 153n 0 154n 0 155n 0 156n 0 157n 0 158n 0 159n 0 160n 0 161n 0 162n 0 163n 0
++ 164n 0 165n 0 166n 0 167n 0 168n 0 169n 0 170n 0 171n 0 172n 0 173n 0 174n 0 175n 0 176n 0 177n 0
++ 178n 0 179n 0 180n 0 181n 0 182n 0 183n 0 184n 0 185n 0 186n 0 187n 0 188n 0 189n 0 190n 0 191n 0
++ 192n 0 193n 0 194n 0 195n 0 196n 0 197n 0 198n 0 199n 0 200n 0)
+rgridup gridup 0 1k
+
 .include circuits/giar_flash.sp
 .include circuits/giar_adc.sp
 

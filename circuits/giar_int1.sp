@@ -1,6 +1,6 @@
 .subckt giar_int1 vdda vssa en vcm rst inp inn vgp vgn x1p x1n
 xbias vdda vssa en nb giar_bias
-xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 rl=13.3u ; output stage doubled, follows the dac discharge sooner; zero resistor near 1.75/gm5 for 61 deg at fast
+xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u ; output stage doubled and miller cap cut so the dac discharge settles within the cycle at slow, 59 deg at fast
 
 * input resistors and integrating capacitors
 xrip inp vgp vssa rppd w=1u l=419.6u          ; u_ref with c_d: r_in c_d at tt matches the design coefficients, 2.3% under 429 um

@@ -94,13 +94,13 @@ def transient(index, inputs, folder, stop=None, shift=0.0):
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"chain {index}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
-    # ngspice exits 0 after a stopped transient, and d_cosim runs on without ports when it
-    # cannot load the controller
+    # ngspice exits 0 after a transient that stopped late and 1 after one that stopped before its
+    # first saved point, and d_cosim runs on without ports when it cannot load the controller
     log_text = (folder / "ngspice.log").read_text()
     if "Timestep too small" in log_text:
         raise ChainStopped(f"chain {index}: the transient stopped, see {folder}/ngspice.log")
+    if result.returncode != 0:
+        raise RuntimeError(f"chain {index}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
     if "co-simulator" in log_text:
         raise RuntimeError(f"chain {index}: d_cosim did not load giar_ctrl, see {folder}/ngspice.log")
     return waves.read_wrdata(folder / "waves.txt")
