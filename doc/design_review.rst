@@ -45,10 +45,9 @@ or run that covers it. Rows are in the project's terms; a row names a bench of
      - Quantization floor taken from a coarse residue sweep; a dense sweep finds the largest
        residue 1.5 times larger and the flash overruns at fast.
      - serious
-     - Flash sized on the dense sweep with thresholds finer near zero; sndr_model stands unmet
-       where it is missed, after three recorded attempts.
+     - Flash sized on the dense sweep with thresholds finer near zero.
      - ``make sweep`` (recorded in the README); model bench at tt, slow and fast (sndr_model
-       70.667, 67.908 and 72.330 dB in the CI run of commit c1ee563, missed at slow, pending).
+       71.541, 68.036 and 72.083 dB on commit 3b57e52, signoff sim at each corner).
    * - 5
      - Noise budget of 25 uV alone drops tt below 68 dB and omits the DAC's kT/C.
      - serious
@@ -270,8 +269,8 @@ Its findings and their cover:
        zero resistor at 13.3 um and the input resistors trimmed to keep R_in C_D at the design
        value (``doc/failures.md``).
      - convert bench, row x1_swing: 0.256, 0.254 and 0.273 V at tt, slow and fast on commit
-       a90d029 (README, Convert bench); row dac_complete from the offset bench, missed at slow
-       (4.2e-4 against 1e-4) and listed in ``signoff/pending``.
+       a90d029 (README, Convert bench); row dac_complete from the offset bench, met at every
+       corner once OTA1's Miller capacitor was cut to 33.5 um (6.1e-5 at slow, commit 3b57e52).
    * - M8
      - A converter bench beside the convert deck at every corner does not fit a CI bound near an
        hour, and a command bench's own ngspice runs take one of signoff's jobs each, so 23
@@ -316,6 +315,8 @@ Its findings and their cover:
      - serious
      - The model bench prints the SNDR with noise on and off and with unrounded coefficients;
        the calibration count was raised to 256, and the tap and level registers got three bits
-       below the result step. The row stays missed at slow (pending, with its attempts).
+       below the result step. Three attempts on the loop's side left the row missed at slow
+       (67.91 dB); OTA1's smaller Miller capacitor, which brings the DAC charge in sooner, met
+       it (68.04 dB, 0.45 dB of it from noise).
      - model bench at tt, slow and fast.
 

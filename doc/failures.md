@@ -84,7 +84,7 @@ block.
 | The characterization read 2.5e-3 of C_D's charge left at the CLK rise at tt, against 4.5e-5 from the offset bench | The plates' voltage was taken against zero, not against the virtual grounds' difference that a whole discharge leaves | Taken against vgn - vgp (vgp - vgn for the other polarity), as the offset bench does: 8e-6 at slow and 7e-6 at fast |
 | The AC deck found no operating point at slow | One gmin step takes more than ngspice's default 50 iterations, as in the loops bench | itl1 and itl2 of 500 |
 | The summer weights read nothing: each alter-and-op step lost the vectors of the one before | ngspice keeps a let vector in the plot of the analysis that made it | Four summer copies in one operating point |
-| The model bench read sndr_model 67.03 dB at slow (limit 68) with the production fit on 128 calibration inputs, on the block parameters of that corner | Against the ideal loop's 68.7 dB, the transistor loop's DAC charge lands late at slow (centroid 95 ns after the CLK fall against 50 ns in the design), because OTA1 settles slowly there: the same parameters with the charge landing at once read 68.0 dB. With 256 inputs the fit gained 0.9 dB, and 512 or 1024 gained no more. A summer weight a2 raised by 10 to 20% read up to 67.4 dB on 4096 conversions, but grows the residue at fast by up to 25%, past the flash's 0.72 sizing | Open: the calibration takes 256 inputs; the loop or the threshold shape is not re-chosen yet |
+| The model bench read sndr_model 67.03 dB at slow (limit 68) with the production fit on 128 calibration inputs, on the block parameters of that corner | Against the ideal loop's 68.7 dB, the transistor loop's DAC charge lands late at slow (centroid 95 ns after the CLK fall against 50 ns in the design), because OTA1 settles slowly there: the same parameters with the charge landing at once read 68.0 dB. With 256 inputs the fit gained 0.9 dB, and 512 or 1024 gained no more. A summer weight a2 raised by 10 to 20% read up to 67.4 dB on 4096 conversions, but grows the residue at fast by up to 25%, past the flash's 0.72 sizing | The calibration takes 256 inputs. The loss at slow was then mended at its cause: with OTA1's Miller capacitor at 33.5 um (row on dac_complete below) the charge lands sooner, and the model bench read 71.54, 68.04 and 72.08 dB at tt, slow and fast, 72.15, 68.45 and 72.74 dB without noise (signoff sim model at each corner on the circuits of commit 3b57e52, 2026-12-22). The loop and the threshold shape are not re-chosen |
 | The scaled model residue, the loop model's dense-sweep largest residue times the largest transistor-to-model ratio of the held residue over the convert bench's inputs, read 0.398, 0.148 and 0.145 at tt, slow and fast (ratios 1.14, 0.53 and 0.20) | A single decision moves the held residue by up to a flash step, so the residue at one input scatters between the ideal loop and the transistor loop although both decode it alike; only inputs whose ideal residue is at least a quarter of the largest count, and at slow and fast only the worst-residue input itself qualified | Open: the figure stands as defined, and understates the transistor loop's largest residue where its ratio falls under 1 |
 
 ## Converter bench and fit
@@ -99,7 +99,7 @@ block.
 | Attempts on the jump, each in that discharge bench: R_D of 2 and 3 kOhm alone (0.380 and 0.363 V at tt, 1.8e-4 and 1.3e-4 of the charge left on C_D at slow against 1e-4); 4 pF across the virtual grounds alone (0.320 V at tt, 3.8e-4 left at slow); 2 to 3 pF across x1p and x1n (the outputs ring); more pair current (0.425 V at tt); the output stage at 1.5 times (1.3e-4 left at slow) | A longer pulse or a lower feedback factor leaves charge at slow, where OTA1 takes about 20 ns to bring the virtual grounds back | The combination R_D of 2 kOhm, 3 pF across the virtual grounds and OTA1's output stage at twice its default (ns=16, n5=8, rl=7.6u) read 0.307, 0.294 and 0.324 V per side in the discharge bench, 7.9e-6 to 8.9e-6 left on C_D, and in the plain convert deck per-conversion peaks of at most 0.255, 0.238 and 0.277 V at tt, slow and fast, with the offset (0.962 mV), loops, start and timing rows met at every corner, 234.3 uW and a design-coefficient error of 5.87 mV at tt. It is in the circuits from commit 202e19a on, with the rows below. On the merged circuits of commit a90d029 (the OTA mend for ff, 1.08 V and 85 C included) the convert bench read x1 peaks of 0.256, 0.254 and 0.273 V per side at tt, slow and fast, every conversion of every chain, and the model bench 71.33, 67.91 and 71.56 dB (signoff sim convert and model at each corner, 2026-12-21) |
 | With OTA1's output stage doubled and its zero resistor at 7.6 um, the loops bench read pm_int1 55.07 deg at fast against 55 | The resistor had been halved with gm5 doubled, which kept the zero near 1/gm5, where it gives no phase lead | Zero resistor at 13.3 um, near 1.75/gm5: 61.3 deg at fast and 71.9 deg at slow; 9.5 and 11.4 um read 57.3 and 59.4 deg at fast (loops bench at fast and slow for each length, circuits of commit 202e19a) |
 | With that mend the convert bench read error_mv 8.154 mV at tt against 8 (function_tt), a gain 2.2% low at every check input | The model's block runs gave an input gain 1/(R_in C1) of 876,209 against 900,900 1/s in the design, and a DAC step on x1 0.5% under 0.3 V, so R_in C_D came out 2.3% above the value behind the design coefficients; on the circuits before, the excess was 1.5% (5.51 mV in the CI run of commit c1ee563) | R_in at 419.6 um in place of 429.2 um: input gain 895,802 1/s at tt and a ratio to the DAC step within 0.02% of the design (model bench at tt), then error_mv 0.428 mV in the convert bench at tt on commit a90d029 |
-| After the OTA mend for ff, 1.08 V and 85 C the offset bench read 4.2e-4 of C_D's charge left at the clock rise at slow against 1e-4 (dac_complete), 8.9e-6 at tt and 3.7e-6 at fast | The longer second-stage input fingers load o1, and OTA1 now brings the virtual grounds back monotonically with a time constant near 29 ns at slow. Before, they overshot slightly and crossed zero near the measuring point | Open. OTA1's compensation capacitor at 34.6, 33.5, 32.5 and 31.0 um (38.7 um now, zero resistor 13.3 um except 15.2 um at 32.5 um) read 1.0e-4, 6.1e-5, 4.8e-5 and 1.5e-5 left at slow and pm_int1 62.2, 59.3, 57.8 and 52.5 deg at fast (offset bench at slow, loops bench at fast, circuits of commit a90d029). 33.5 um meets both, but the convert and model benches were not run on it (signoff/pending) |
+| After the OTA mend for ff, 1.08 V and 85 C the offset bench read 4.2e-4 of C_D's charge left at the clock rise at slow against 1e-4 (dac_complete), 8.9e-6 at tt and 3.7e-6 at fast | The longer second-stage input fingers load o1, and OTA1 now brings the virtual grounds back monotonically with a time constant near 29 ns at slow. Before, they overshot slightly and crossed zero near the measuring point | OTA1's compensation capacitor at 34.6, 33.5, 32.5 and 31.0 um (38.7 um before, zero resistor 13.3 um except 15.2 um at 32.5 um) read 1.0e-4, 6.1e-5, 4.8e-5 and 1.5e-5 left at slow and pm_int1 62.2, 59.3, 57.8 and 52.5 deg at fast (offset bench at slow, loops bench at fast, circuits of commit a90d029). 33.5 um is in the circuits from commit 3b57e52: 1.0e-6, 6.1e-5 and 3.2e-6 left at tt, slow and fast, pm_int1 64.5, 69.8 and 59.3 deg, stable_cm 51.5 deg at fast, and the start, timing, model and convert rows met at every corner (signoff sim of each bench at each corner, 2026-12-22) |
 | The production fit on 64 calibration inputs spaced evenly over the range read 54.2 dB at slow on the ideal loop, against 68 to 69 dB for other sets of the same size | The held residue repeats every 0.3 to 0.5 mV of input, and an even 12 mV spacing sampled it at nearly one phase, so the levels of the wide outer bins missed their centroids | Each calibration input is moved by up to 1 mV by a golden-ratio sequence; 128 inputs then read 68.5 to 68.8 dB at slow for four phases of the sequence |
 
 ## Simulation time
@@ -119,6 +119,7 @@ block.
 | With the grid a conversion took about 15 CPU minutes, 418 time points a cycle: 56 in the first ns after each clock edge and 90 more within 9 ns of them | The grid's 46 breakpoints a cycle, and two chains of delay cells (six for the DAC flop clock, two for the strobe clock) that spread each group of edges over 3 to 4 ns | The cycle timing of the next sequencing rows, a grid of 22 points a cycle (every 0.2 ns in the first ns after each edge, every 0.5 ns to 3 ns after a rise and 4 ns after a fall), and the ladder as one resistor per segment. A 17 us copy of the tt convert deck (33 cycles, run side by side with seven other jobs) went from 13,988 accepted time points and 57,133 Newton iterations to 10,392 and 38,304 with the new timing and the 0.1 ns grid, and to 9,005 and 34,229 with the 0.2 ns grid; every BIT of the three runs agreed. The convert bench then ran whole at tt, slow and fast (51,048, 50,716 and 51,598 time points for 98 us, 26.2, 26.8 and 26.4 CPU minutes side by side with seven other jobs), against 45 CPU minutes for 81,840 points before: about 8.7 CPU minutes a conversion, still far from the three that would put the converter bench in CI (open) |
 | A larger largest step (tmax 25 ns) stopped the 17 us copy at 64 ns, during the supply ramp; tmax 15 ns ran but saved only 4% of the time points and 2% of the iterations | Latches settling on the ramp in long steps; between clock edges the steps are few anyway | tmax stays at 10 ns |
 | The CI run of commit 047833e stopped the tt convert deck with a time step too small at 252.13 ns, 1.1 ns after EN rose, with no node named; a 1.2 us copy of the deck stopped at the same point, and copies at slow and fast ran | The EN rise, where the enable buffers and the bias cells start while the OTAs sit in their start-up reset, had no grid, so ngspice took it in long steps | A third grid in `benches/macro_fixture.sp`, every 0.1 ns for 2 ns after EN rises, every 0.25 ns to 6 ns, and every 0.2 ns for 2 ns after the control logic's reset is released; the 1.2 us tt copy and the timing bench at tt then ran |
+| With OTA1's Miller capacitor at 33.5 um the convert bench at slow lost chain 1 (the settling conversion at negative full scale first) to a time step too small at 92.5 ns, during the supply ramp and before any clock edge, cause unrecorded by ngspice. ngspice exited 1 because nothing had been saved, so the runner took it for a crash and did not rerun the chain; a rerun with the grid shifted stopped at the same point, since the clock grids start at 0.5 us | A copy of the chain's deck saving every node to 120 ns (with the fix below, so that it ran) shows the supply near 0.5 V at that time and the logic's undecided nodes (the DAC flop's outputs, the enable, hold and clock buffers, the control logic's flops) at 0.3 to 0.5 V, moving at up to 0.04 V/ns, where every gate has its highest gain. The ramp had no grid, so ngspice took it in steps of up to 10 ns | A fourth grid in `benches/macro_fixture.sp`, a point every ns of the 200 ns ramp; the stopped deck, cut to 3 us, stops at 92.5 ns without it and runs through with it. The runner now reads a time step too small in the log before the exit code, so a chain that stops before its first saved point gets its rerun |
 | Three more attempts on the 3-minute target, each on a 12 us copy of the tt convert deck (23 cycles after the supply ramp), side by side with other jobs: the KLU solver; no grid; chgtol raised from 1e-14 to 1e-13 and to 1e-12 | `rusage` of the reference copy: 24,859 Newton iterations in 7,155 time points (247 accepted points a cycle, 173 of them within 4 ns of a clock edge), and 204 of its 231 analysis seconds in loading the matrix, 8.2 ms an iteration for 722 compact-model instances (657 of them PSP transistors); factoring took 13 s. KLU cut factoring to 9 s and the run by 4%. Without the grid the run took 4,602 accepted points but rejected 1,011 and needed 27,107 iterations, 13% more time. A diagnostic copy without the seven extracted flash comparators (246 instances) cut the load time by a quarter. chgtol 1e-13 cut the iterations by 22% and ran the whole tt deck (3.64 mV error, no wrong decision), but stopped the slow deck with a time step too small at 102 ns, during the supply ramp; chgtol 1e-12 changed 8 of 23 decisions at tt | None adopted. The time goes into evaluating the PSP transistors about 1,000 times a cycle, so 3 CPU minutes a conversion needs about a third of the Newton iterations of the present sequencing. The target stays missed at about 8.7 CPU minutes a conversion, and the converter bench stays outside CI |
 | `make converter` at slow on commit ccda81e lost one chain to a time step too small at 63.5023 us, 2.3 ns after the CLK rise of cycle 61 of its second conversion (trouble at node vref). The chain's deck from `giar/runner.py`, cut to 64 us, stops at the same instant on the circuits and fixture of that commit (`make stopped-chain`: 32,673 time points, 15.7 CPU minutes) | The loop comparator was still regenerating. With `set ngdebug` every retry reports node vref as NaN, but vref is the first node of the deck that no source fixes, and ngspice names the first node in that order that fails to converge, so a solution gone to NaN names vref whatever diverged. A copy of the deck saving every node from 63.45 us shows, at the last accepted point (2.3195 ns after the rise, after a 139 ps step), the comparator's latch outputs oa and ob at 0.33 and 0.69 V and moving at 0.7 and 0.9 V/ns, the set-reset latch's gates at their thresholds and 9.7 mV at the comparator input. At slow the strobe reaches the comparator 1.3 ns after the rise, and a copy of giar_cmp alone resolves 2.1 ns after the rise at 24 mV, 2.3 ns at 8 mV, 2.7 ns at 0.8 mV and reaches full swing by 3.7 ns at the smallest inputs. Beyond 1 ns after the rise the grid had points only every 0.5 ns (2.05 and 2.55 ns around the stop), so the next step, of up to 230 ps, took the end of the regeneration through both latch stages | Grid points every 0.25 ns from 1 to 4 ns after each rise, which hold the steps there to about 100 ps. The same deck then ran to 64 us (`make stopped-chain` on the circuits of commit ccda81e: 36,787 time points, 18.3 CPU minutes), 12% more time points per microsecond than before. The cycle-0 decision regenerates the same way but once per conversion, inside the second grid's 0.5 ns points, and is left as it is |
 | `make converter` at tt on commit a8caecc (before the new cycle timing) failed: chain 0 stopped with a time step too small at 224.50 us, 2 ns after a CLK rise (trouble at node xdut.xint1.nb), 1.15 us before its end, and the runner refused the chain; chains 1 and 2 ran whole (225.65 and 257.65 us). The first attempt had already failed on an unexpanded `$ROOT` | The 0.1 ns grid of that commit did not cover every switching edge; with one conversion lost, eleven calibration points could not carry the fit's four parameters | Rerun on the new timing (next row) |
