@@ -206,7 +206,7 @@ At the six other crossed corners the loops bench read saturation margins of 63.7
 least CMFB margin of 58.8 deg and a least differential margin of 65.9 deg, and the start bench read
 cm_start of 6.4 to 12.1 mV.
 
-## Final circuits
+## Circuits of commit a90d029
 
 The circuits of commit a90d029 add OTA1's zero resistor at 13.3 um and the trimmed input resistors
 to the mended OTA. `make crossed CROSSED_BENCHES="loops start offset timing" CROSSED_JOBS=3` ran
@@ -233,6 +233,31 @@ no row:
 The flash, its ladder, the sampler and the comparator did not change after commit c1ee563, so the
 flash bench and the trips deck at the crossings stand as run above. The convert and model benches
 ran on the same circuits at tt, slow and fast only (README, Convert bench).
+
+## Final circuits
+
+The circuits of commit 3b57e52 cut OTA1's Miller capacitor from 38.7 to 33.5 um, so that C_D's
+charge is home at slow. `make crossed CROSSED_BENCHES="loops start offset"` ran the three benches
+that see OTA1 at every crossing (ss_hot_high with `CROSSED_JOBS=1`, the other six with
+`CROSSED_JOBS=2`, 2026-12-22 from 03:13 UTC) and missed no row:
+
+| Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|---|---|---|
+| gbw_int1 (MHz) | at least 6 | 13.80 | 19.75 | 14.32 | 19.05 | 19.21 | 17.98 | 15.24 |
+| pm_int1 (deg) | at least 55 | 67.6 | 60.8 | 67.9 | 60.7 | 59.1 | 61.5 | 67.2 |
+| gbw_int2 (MHz) | at least 6 | 13.29 | 19.78 | 14.21 | 18.31 | 17.63 | 17.14 | 15.27 |
+| pm_int2 (deg) | at least 55 | 84.2 | 77.1 | 84.7 | 76.9 | 75.5 | 77.5 | 84.0 |
+| stable_dm (deg) | at least 45 | 67.6 | 60.8 | 67.9 | 60.7 | 59.1 | 61.5 | 67.2 |
+| stable_cm (deg) | at least 45 | 61.6 | 55.6 | 61.7 | 55.5 | 53.2 | 57.4 | 59.4 |
+| saturation_margin (mV) | at least 50 | 63.7 | 90.7 | 95.5 | 81.8 | 59.6 | 51.6 | 108.6 |
+| bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| cm_start (mV) | at most 50 | 12.0 | 6.4 | 9.4 | 10.3 | 36.9 | 7.5 | 11.9 |
+| dac_complete | at most 1e-4 | 1.8e-07 | 1.1e-06 | 7.8e-07 | 9.2e-07 | 7.9e-06 | 1.2e-06 | 7.6e-07 |
+
+The timing bench was not rerun at the crossings. At tt, slow and fast its rows moved by at most
+0.06 ns with the new capacitor (signoff sim timing at each corner). The flash, its ladder, the
+sampler and the comparator are unchanged, so the flash bench and the trips deck stand as run
+above.
 
 In all, the crossings found one failure: at ff, 1.08 V and 85 C the OTAs' first stage had no
 room, so the integrators did not start (cm_start 444 mV, saturation margin -85 mV). It is mended,
