@@ -1,6 +1,7 @@
 """Model bench: block parameters at the corner, the production fit on the model's calibration
 conversions, and the SNDR of a coherent -6 dBFS sine with the fitted registers."""
 import argparse
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -87,15 +88,20 @@ def main(argv):
     periods = PERIODS if args.record == RECORD else next(p for p in range(args.record // 80, 1, -1)
                                                           if all(p % q for q in range(2, p)))
     record = sine(args.record, periods)
-    coefficients = calibrate(model_params, folder / "calibration")
+    # four independent model runs, side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        calibration = pool.submit(calibrate, model_params, folder / "calibration")
+        noisy = pool.submit(rnm.convert, model_params, record, noise=True, seed=SINE_SEED,
+                            folder=folder / "sine")
+        quiet_calibration = pool.submit(calibrate, model_params, folder / "calibration_quiet", noise=False)
+        quiet = pool.submit(rnm.convert, model_params, record, noise=False, folder=folder / "sine_quiet")
+        coefficients, noisy = calibration.result(), noisy.result()
+        quiet_coefficients, quiet = quiet_calibration.result(), quiet.result()
+
     print(f"fit_condition = {coefficients['condition']:.4g}")
     print(f"fit_parameters = {coefficients['parameters']}")
-    noisy = rnm.convert(model_params, record, noise=True, seed=SINE_SEED, folder=folder / "sine")
     print(f"sndr_db = {sndr_db(results(noisy, coefficients), periods):.3f}")
     print(f"sndr_exact_db = {sndr_db(exact_results(noisy, coefficients), periods):.3f}")
-
-    quiet_coefficients = calibrate(model_params, folder / "calibration_quiet", noise=False)
-    quiet = rnm.convert(model_params, record, noise=False, folder=folder / "sine_quiet")
     print(f"sndr_quiet_db = {sndr_db(results(quiet, quiet_coefficients), periods):.3f}")
     return 0
 
