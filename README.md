@@ -220,8 +220,9 @@ rise and the DAC flop and discharge enable within about 2 ns of the fall, and no
 follows an rc delay. The cycle-0 decision, strobed about 85 ns into cycle 0 while both
 integrators are in reset, is the only latch edge in between, once per conversion. The grid is a
 source that drives nothing; its breakpoints, 22 a cycle after the two edge groups, a second set
-from 50 to 120 ns after each cycle-0 rise and a third around the EN rise and the control logic's
-reset release, make ngspice take those edges in steps of 20 to 200 ps. `doc/failures.md` records the runs behind this.
+from 50 to 120 ns after each cycle-0 rise, a third around the EN rise and the control logic's
+reset release and a fourth over the supply ramp, make ngspice take those edges in steps of 20 to
+200 ps. `doc/failures.md` records the runs behind this.
 
 ## Simulation time
 
@@ -325,6 +326,25 @@ ngspice jobs on 8 cores):
 | CPU seconds a conversion | 700 | 730 | 727 |
 
 The design coefficients are judged at tt only, where the RC product is nominal.
+
+With OTA1's Miller capacitor cut to 33.5 um (circuits of commit 3b57e52) the bench read, at tt
+and fast side by side with the model bench (2026-12-22 from 02:21 UTC), and at slow with the
+fixture's supply-ramp grid (from 03:13 UTC, next to up to ten other ngspice jobs):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| dc_error_mv | 0.088 | 0.076 | 0.044 |
+| model_gap_mv | 0.110 | 0.659 | 0.049 |
+| residue_ratio | 0.164 | 0.212 | 0.329 |
+| model_residue_ratio | 0.433 | 0.041 | 0.438 |
+| error_mv (design coefficients) | 1.20 | 61.1 | 82.2 |
+| x1_peak_v | 0.261 | 0.256 | 0.268 |
+| power_uw | 239.0 | 134.2 | 386.5 |
+| wrong decisions, THERM mismatches, reruns | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU seconds a conversion | 742 | 837 | 762 |
+
+The first slow run, before the grid, lost a chain during the supply ramp (`doc/failures.md`,
+Simulation time).
 
 Earlier runs of the former converter bench (`make converter` before the model existed, fitted on
 24 transistor calibration inputs) read dc_error 1.232, 1.029, 0.644 and 0.105 mV at tt as the fit

@@ -185,21 +185,22 @@ loads from .noise over 5 to 50 kHz, with OTA1's share counted 1 + U_ref/VREF tim
 returns the virtual ground's noise every cycle, the density of integrator 2 referred to x1, and
 the DAC's kT/C as 2kT/C_D per charge. The model applies them as a seeded sequence. Through the
 triangular weighting of one conversion (about 4/(3N) of each cycle's noise) they give, in the
-model bench at each corner on commit a90d029 (`signoff sim signoff/giar.toml model --corner C`):
+model bench at each corner on the circuits of commit 3b57e52 (`signoff sim signoff/giar.toml model
+--corner C`, 2026-12-22):
 
 | Corner | Input resistors and OTA1 (uV rms) | DAC kT/C (uV rms) | Total (uV rms) |
 |---|---|---|---|
-| tt | 11.54 | 10.11 | 15.34 |
-| slow | 11.22 | 10.22 | 15.18 |
-| fast | 11.70 | 9.51 | 15.07 |
+| tt | 11.53 | 10.07 | 15.31 |
+| slow | 11.21 | 10.16 | 15.13 |
+| fast | 11.69 | 9.47 | 15.05 |
 
 The same runs read the model SNDR with and without noise:
 
 | Corner | With noise (dB) | Without noise (dB) | Unrounded registers, with noise (dB) |
 |---|---|---|---|
-| tt | 71.33 | 71.80 | 71.36 |
-| slow | 67.91 | 68.30 | 68.02 |
-| fast | 71.56 | 72.91 | 71.69 |
+| tt | 71.54 | 72.15 | 71.53 |
+| slow | 68.04 | 68.45 | 68.03 |
+| fast | 72.08 | 72.74 | 72.23 |
 
 ## Power and area
 
