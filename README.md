@@ -383,9 +383,11 @@ a coherent -6 dBFS sine of 1024 conversions (13 periods) with noise (sndr_db), w
 error. `make rnm-check` holds the model with ideal blocks to the loop model: 200 of 200 decisions
 equal at every corner and the residue within 0.02 mV.
 
-`make model-long` on commit 5888891 (circuits of a90d029) read INL 0.74, 0.84 and 1.68 LSB12,
-DNL 0.75, 1.15 and 1.69 LSB12 over the 4096-point sweep, and an SNDR of 70.88, 67.98 and 71.54 dB
-over 16384 conversions at tt, slow and fast; the datasheet shows the curves.
+`make model-long` on commit 6e8b1b8 (circuits of 3b57e52, 2026-12-22) read INL 1.26, 1.09 and
+1.71 LSB12, DNL 1.08, 1.21 and 1.82 LSB12 over the 4096-point sweep, and an SNDR of 71.04, 68.21
+and 72.17 dB over 16384 conversions at tt, slow and fast; the datasheet shows the curves. On the
+circuits of a90d029, before OTA1's Miller capacitor was cut, the same records read INL 0.74, 0.84
+and 1.68 LSB12, DNL 0.75, 1.15 and 1.69 LSB12 and 70.88, 67.98 and 71.54 dB.
 
 ## Production fit
 

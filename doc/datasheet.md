@@ -219,17 +219,17 @@ not drawn yet. giar_ctrl routes to 3298 cells besides fill in the kit's stock fl
 
 ## Curves
 
-The curves come from the model's long records (`make model-long` on commit 5888891, whose circuits
-are those of a90d029, 2026-12-22 from 00:47 UTC, block parameters from each corner's own runs,
+The curves come from the model's long records (`make model-long` on commit 6e8b1b8, whose circuits
+are those of 3b57e52, 2026-12-22 from 04:04 UTC, block parameters from each corner's own runs,
 production fit on the model's calibration conversions), drawn by `giar/plots.py`. The DC sweep has
 4096 inputs over ±0.396 V without noise; the spectrum is one coherent record of 16384 conversions
 with noise.
 
 | Corner | INL (LSB12) | DNL (LSB12) | SNDR, 16384 conversions (dB) |
 |---|---|---|---|
-| tt | 0.74 | 0.75 | 70.88 |
-| slow | 0.84 | 1.15 | 67.98 |
-| fast | 1.68 | 1.69 | 71.54 |
+| tt | 1.26 | 1.08 | 71.04 |
+| slow | 1.09 | 1.21 | 68.21 |
+| fast | 1.71 | 1.82 | 72.17 |
 
 LSB12 is full scale over 4096 (195 uV). INL is taken against the endpoint line and DNL between
 neighbouring inputs of the sweep, so both include the residue's quantization, which the flash
