@@ -270,9 +270,11 @@ bench ran on commit c01d964, whose flash, ladder and sampler are those of the pr
 (`signoff sim signoff/giar.toml flash --corner tt --samples 200 -j 2`, 2026-12-21 from 20:40 UTC):
 flash_offset_sigma 5.49 mV (limit 8 mV), samples from -14.0 to 16.0 mV, against 4.75 mV over the
 30 samples of CI; the ladder error over the same samples reached 0.62 mV (sigma 0.10 mV). The
-offset bench's 200 samples on the circuits of commit a90d029 are not recorded yet: a run started at
-23:11 UTC on 2026-12-21 was stopped after 52 samples, whose sigma was 1.01 mV (limit 3 mV), so that
-the session's CI run had the machine (`signoff/pending`).
+offset bench ran its 200 samples on the circuits of commit 3b57e52 (`signoff sim signoff/giar.toml
+offset --corner tt --samples 200 -j 5`, 2026-12-22 from 03:13 to 04:43 UTC, beside other jobs):
+offset_sigma 1.00 mV (limit 3 mV), samples from -3.09 to 2.69 mV, against 0.99 mV over the 30
+samples of CI, and at most 2.1e-6 of C_D's charge left in any sample. An earlier run on the
+circuits of commit a90d029 was stopped after 52 samples (sigma 1.01 mV).
 
 ## Convert bench
 

@@ -125,7 +125,7 @@ A copy with these changes (written by sed into `build/offset_shift/offset_cycle0
 
 ## Mismatch runs
 
-`make mismatch` runs the offset and flash benches with 200 samples each at tt (`signoff sim signoff/giar.toml BENCH --corner tt --samples 200 -j 2 --out build/signoff/mismatch_BENCH`) and prints each sigma row. The flash bench alone was run with 200 samples on the circuits of commit 3ed462d, unchanged through aa9852c (started 2026-12-21 01:24 UTC, one worker, 118 minutes): flash_offset_sigma 5.49 mV on the extracted comparator, samples from -14.0 to 16.0 mV, against 4.75 mV over the 30 samples of CI. The flash bench's 200 samples were run again on commit c01d964 with the same result (README, Mismatch runs), which also records the offset bench's 200 samples.
+`make mismatch` runs the offset and flash benches with 200 samples each at tt (`signoff sim signoff/giar.toml BENCH --corner tt --samples 200 -j 2 --out build/signoff/mismatch_BENCH`) and prints each sigma row. The flash bench alone was run with 200 samples on the circuits of commit 3ed462d, unchanged through aa9852c (started 2026-12-21 01:24 UTC, one worker, 118 minutes): flash_offset_sigma 5.49 mV on the extracted comparator, samples from -14.0 to 16.0 mV, against 4.75 mV over the 30 samples of CI. The flash bench's 200 samples were run again on commit c01d964 with the same result (README, Mismatch runs). The offset bench's 200 samples on the circuits of commit 3b57e52 read offset_sigma 1.00 mV, samples from -3.09 to 2.69 mV (README, Mismatch runs).
 
 ## Three more crossings
 
