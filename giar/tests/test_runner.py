@@ -107,3 +107,30 @@ def test_conversions_refuse_an_input_step_without_chan():
     data["v(chan)"] = np.zeros_like(data["time"])
     with pytest.raises(RuntimeError, match="chan"):
         runner.conversions(data, [0.1, 0.2])
+
+
+def fake_ngspice(monkeypatch, tmp_path, text, code):
+    """transient() with ngspice replaced by a run that prints text and exits with code."""
+    def run(command, cwd, stdout, stderr):
+        stdout.write(text)
+        return type("Done", (), {"returncode": code})()
+    monkeypatch.setattr(runner.subprocess, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl/giar_ctrl_cosim.spice").write_text("* controller\n")
+
+
+def test_a_stop_before_the_first_point_is_a_stop(monkeypatch, tmp_path):
+    # ngspice exits 1 when the transient stops before anything was saved
+    fake_ngspice(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 9.25e-08\n", 1)
+    with pytest.raises(runner.ChainStopped):
+        runner.transient(1, [0.0], tmp_path / "chain1")
+
+
+def test_a_crash_is_not_a_stop(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "Error: no such file\n", 1)
+    with pytest.raises(RuntimeError) as failure:
+        runner.transient(1, [0.0], tmp_path / "chain1")
+    assert not isinstance(failure.value, runner.ChainStopped)
