@@ -8,7 +8,8 @@ flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/giar_ctrl/base
 reports=$work/reports/ihp-sg13g2/giar_ctrl/base
-threads=${FLOW_THREADS:-1}
+# signoff starts the flow late in a CI run, when most cores are free again
+threads=${FLOW_THREADS:-4}
 
 fail() {
   echo "flow: $*" >&2

@@ -5,7 +5,6 @@ judges at that corner. The loop path is taken from a transient of both integrato
 the summer through two short conversions with decisions of the loop model; gain loss and lag from
 an AC run of each integrator; noise from .noise; trip points and sampler gain from the trips deck.
 """
-import concurrent.futures
 import fcntl
 import hashlib
 import json
@@ -333,22 +332,12 @@ def characterize(folder, header, netlist, corner, temp):
     folder = Path(folder)
     decisions = loop_decisions(corner)
 
-    # The four decks are independent and run side by side, one ngspice thread each. The trips
-    # deck is the longest, and a planted fault reruns all of them at every corner.
-    decks = {"loop": transient_deck(header, netlist, decisions), "ac": ac_deck(header, netlist),
-             "trips": trips_deck(header, netlist)}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
-        jobs = {name: pool.submit(run_deck, folder / name, name, text) for name, text in decks.items()}
-        weights = pool.submit(summer_weights, folder, header, netlist)
-        trips = jobs["trips"].result()
-        jobs["loop"].result()
-        jobs["ac"].result()
-        weights = weights.result()
-
+    run_deck(folder / "loop", "loop", transient_deck(header, netlist, decisions))
     data = waves.read_wrdata(folder / "loop/loop_waves.txt")
     vdd = float(np.max(data["v(clk)"]))
     path = loop_path(data, decisions, vdd)
 
+    run_deck(folder / "ac", "ac", ac_deck(header, netlist))
     log = parse_prints((folder / "ac/ac.log").read_text())
     try:
         h1_loss = -complex(log["real(h1_loss)"], log["imag(h1_loss)"])
@@ -367,6 +356,7 @@ def characterize(folder, header, netlist, corner, temp):
     if not 0.8 < resistor_ratio < 1.25:
         raise CharacterizeError(f"an rppd of {r_check:.4g} ohm made {resistor_ratio:.3f} of its thermal noise")
 
+    trips = run_deck(folder / "trips", "trips", trips_deck(header, netlist))
     try:
         gain = trips["sampler_gain"]
         trip_x2 = [trips[f"trip{k}_mv"] * 1e-3 for k in range(7)]
@@ -399,7 +389,7 @@ def characterize(folder, header, netlist, corner, temp):
         "noise_x1": float(np.sqrt(noise2)),
         "dac_ktc": float(dac_ktc),
     }
-    result.update(weights)
+    result.update(summer_weights(folder, header, netlist))
     result.update({f"trip{k}": gain * trip_x2[k] for k in range(7)})
     figures = dict(path, ac_gain1=ac_gain1, ac_gain2=ac_gain2, noise_in1=float(np.sqrt(noise1)),
                    resistor_noise_ratio=float(resistor_ratio), r_check=r_check, u_ref=float(u_ref),

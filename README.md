@@ -198,12 +198,14 @@ GatPoly fill. They are met by the chip's fill and are not checked here.
 | giar_ctrl.sv without the combiner (commit 21040d6) and the flow of commit 0264b37, `signoff sim signoff/giar.toml flow --corner tt`, one thread | 18.754 / 19.383 | 0.382 / 0.127 | 0 | 204 s | 210 s |
 | giar_ctrl.sv with the combiner (commit 2a14b6c) and the flow of commit ceb82bb, the same command, one thread | 15.819 / 18.231 | 0.322 / 0.099 | 0 | 647 s | 649 s |
 | the same RTL, `FLOW_THREADS=2 flow/run_flow.sh` | 15.819 / 18.231 | 0.322 / 0.099 | 0 | 538 s | 804 s |
+| the same RTL and flow, `FLOW_THREADS=4 flow/run_flow.sh` (2026-12-22, beside the one-thread flow of a CI run) | 15.819 / 18.231 | 0.322 / 0.099 | 0 | 506 s | 940 s |
 
 With the combiner the block has 3298 cells besides fill (1540 buffers, most of them at the
 ports, and 214 flops) on a die of 389 um square. The worst setup path at
 slow runs from bit_in through the combiner's adder into its sum and leaves 15.8 ns of the 20 ns
 window. The runs with the combiner shared the machine with other jobs. The detailed router took
-5.4 of the 10.8 minutes on one thread and 3.3 minutes on two. The platform's larger
+5.4 of the 10.8 minutes on one thread and 3.3 minutes on two. The script runs four threads
+unless FLOW_THREADS says otherwise, since signoff starts it late in a CI run. The platform's larger
 deck (sg13g2_maximal, 153 s) found no marker on the GDS of the block without the combiner and has
 not been run on the combiner's.
 

@@ -124,3 +124,4 @@ block.
 | `make converter` at slow on commit ccda81e lost one chain to a time step too small at 63.5023 us, 2.3 ns after the CLK rise of cycle 61 of its second conversion (trouble at node vref). The chain's deck from `giar/runner.py`, cut to 64 us, stops at the same instant on the circuits and fixture of that commit (`make stopped-chain`: 32,673 time points, 15.7 CPU minutes) | The loop comparator was still regenerating. With `set ngdebug` every retry reports node vref as NaN, but vref is the first node of the deck that no source fixes, and ngspice names the first node in that order that fails to converge, so a solution gone to NaN names vref whatever diverged. A copy of the deck saving every node from 63.45 us shows, at the last accepted point (2.3195 ns after the rise, after a 139 ps step), the comparator's latch outputs oa and ob at 0.33 and 0.69 V and moving at 0.7 and 0.9 V/ns, the set-reset latch's gates at their thresholds and 9.7 mV at the comparator input. At slow the strobe reaches the comparator 1.3 ns after the rise, and a copy of giar_cmp alone resolves 2.1 ns after the rise at 24 mV, 2.3 ns at 8 mV, 2.7 ns at 0.8 mV and reaches full swing by 3.7 ns at the smallest inputs. Beyond 1 ns after the rise the grid had points only every 0.5 ns (2.05 and 2.55 ns around the stop), so the next step, of up to 230 ps, took the end of the regeneration through both latch stages | Grid points every 0.25 ns from 1 to 4 ns after each rise, which hold the steps there to about 100 ps. The same deck then ran to 64 us (`make stopped-chain` on the circuits of commit ccda81e: 36,787 time points, 18.3 CPU minutes), 12% more time points per microsecond than before. The cycle-0 decision regenerates the same way but once per conversion, inside the second grid's 0.5 ns points, and is left as it is |
 | `make converter` at tt on commit a8caecc (before the new cycle timing) failed: chain 0 stopped with a time step too small at 224.50 us, 2 ns after a CLK rise (trouble at node xdut.xint1.nb), 1.15 us before its end, and the runner refused the chain; chains 1 and 2 ran whole (225.65 and 257.65 us). The first attempt had already failed on an unexpanded `$ROOT` | The 0.1 ns grid of that commit did not cover every switching edge; with one conversion lost, eleven calibration points could not carry the fit's four parameters | Rerun on the new timing (next row) |
 | `make converter` at tt on commit aa9852c ran all three chains whole (22 conversions, 567 CPU s each beside other jobs) but exited 1: both predecessors of the memory test ended in +1 | The memory pair is chosen from calibration inputs whose last decisions differ in the model, and the transistor loop ended both the same way | The pair is now the calibration inputs with the largest model summer input of each sign at the last decision (0.83 and -0.97 at tt); not rerun on transistors yet. The run read dc_error 1.232 mV (limit 1), residue_ratio 0.235 and an x1 peak of 0.364 V per side after full scale (limit 0.3 V), which stand in `signoff/pending` |
+| The CI run of commit e7ad479 took 92.3 minutes against 75 (SIGNOFF PASS for both configurations): the spec checks 75.1 minutes, the faults 16.6 | Three things, read from the run folders. The convert chains took 735 to 748 CPU seconds a conversion against 590 to 614 in the run of commit f9acbe1, and 68 minutes against 54, with the block characterization running its four decks at once beside them at every corner (21 ngspice runs on 8 cores for the first 18 minutes); the flow started after 58 minutes and took 16.9 on one thread, ending last; the planted fault int2_capacitor_quarter, judged again once sndr_model was met, reran the model bench at tt and slow together and then at fast, since signoff gives each fault two jobs, in 16.6 minutes | The block decks run one at a time again; the flow runs on four threads (506 s with the same slacks, against 647 s on one); the model-moving fault leaves CI and waits in `signoff/pending` (it was caught in that run: sndr_model 49.43, 52.04 and 46.28 dB at tt, slow and fast). Not measured in a CI run yet |
