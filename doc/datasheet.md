@@ -113,30 +113,30 @@ transistor conversions in `make converter`; the product makes it from the silico
 
 ## Specification
 
-Every row of the specification and of the project's own, from the CI run of commit f9acbe1 at
-tt, slow and fast. "Worst" is the worst corner's figure. The Status column says whether the bench
-ran the schematic ("on the schematic": any block in it simulated from its schematic, with the
-flash comparator and ladder extracted) or the extracted cells alone; the rows named "Model" are
-figures of the real-number model with that corner's block parameters. The two rows missed are
-listed with their attempts in `signoff/pending` and in the README.
+Every row of the specification and of the project's own, from the CI run of commit e7ad479 at
+tt, slow and fast, which signed off both configurations. "Worst" is the worst corner's figure.
+The Status column says whether the bench ran the schematic ("on the schematic": any block in it
+simulated from its schematic, with the flash comparator and ladder extracted) or the extracted
+cells alone; the rows named "Model" are figures of the real-number model with that corner's
+block parameters. The stretch row for the model SNDR (72 dB) is met at fast only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 67.91 | dB | slow | 67.91 | 71.557 | missed on the schematic |
-| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 67.91 | dB | slow | 67.91 | 71.557 | missed on the schematic (stretch) |
-| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 0.4281 | mV | tt | 0.4281 | 0.4281 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 239 | uW | tt | 239 | 239 | met on the schematic |
-| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.1048 | mV | fast | 0.0555 | 0.1048 | met on the schematic |
-| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3254 |  | fast | 0.1901 | 0.3254 | met on the schematic |
-| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.2686 | mV | slow | 0.0977 | 0.2686 | met on the schematic |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.99007 | mV | tt, sigma of 30 samples | 0.99007 | 0.99007 | met on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 68.036 | dB | slow | 68.036 | 72.083 | met on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 68.036 | dB | slow | 68.036 | 72.083 | missed on the schematic (stretch) |
+| Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 1.2034 | mV | tt | 1.2034 | 1.2034 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 239.02 | uW | tt | 239.02 | 239.02 | met on the schematic |
+| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.0876 | mV | tt | 0.0435 | 0.0876 | met on the schematic |
+| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3294 |  | fast | 0.1638 | 0.3294 | met on the schematic |
+| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.6592 | mV | slow | 0.0488 | 0.6592 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98823 | mV | tt, sigma of 30 samples | 0.98823 | 0.98823 | met on the schematic |
 | Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 10.81 | MHz | slow | 10.81 | 10.81 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 80.217 | deg | slow | 80.217 | 80.217 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 12.683 | MHz | slow | 12.683 | 12.683 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 69.799 | deg | slow | 69.799 | 69.799 | met on the schematic |
 | Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 11.735 | MHz | slow | 11.735 | 11.735 | met on the schematic |
 | Second integrator loop phase margin | at least 55 | 87.851 | deg | slow | 87.851 | 87.851 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 71.735 | deg | fast | 71.735 | 80.217 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 56.632 | deg | fast | 56.632 | 69.301 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 59.307 | deg | fast | 59.307 | 69.799 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 51.491 | deg | fast | 51.491 | 64.567 | met on the schematic |
 | Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 1 |  | slow | 1 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -146,17 +146,17 @@ listed with their attempts in `signoff/pending` and in the README.
 | Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 64.49 | mV | slow | 64.49 | 89.219 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
 | Comparator input against the input at dc, largest deviation from the endpoint line over its span | at most 1 | 7.1702e-08 | % | fast | 2.2224e-08 | 7.1702e-08 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.383 | mV | fast | 9.5708 | 19.383 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.353 | mV | fast | 9.5428 | 19.353 | met on the schematic |
 | Loop decisions against the summer input by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.2732 | V | fast | 0.2539 | 0.2732 | met on the schematic |
-| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.5922 |  | tt | 0.1217 | 0.5922 | met on the schematic |
+| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.268 | V | fast | 0.2556 | 0.268 | met on the schematic |
+| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4375 |  | fast | 0.0407 | 0.4375 | met on the schematic |
 | Flash codes outside the held residue's bin by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor chains rerun with the time-step grid shifted after a stop | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 0.00042445 |  | slow | 3.6595e-06 | 0.00042445 | missed on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.003 | ns | fast | 7.003 | 11.916 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 0.861 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.42 | ns | slow | 155.42 | 187.91 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.83 | ns | slow | 240.83 | 245 | met on the schematic |
+| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 6.0974e-05 |  | slow | 1.0295e-06 | 6.0974e-05 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.01 | ns | fast | 7.01 | 11.796 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 1.136 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.5 | ns | slow | 155.5 | 187.92 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.87 | ns | slow | 240.87 | 245.01 | met on the schematic |
 | BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.11 | ns | slow | 249.11 | 249.65 | met on the schematic |
 | BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
@@ -206,9 +206,9 @@ The same runs read the model SNDR with and without noise:
 
 | Corner | Power while converting (uW) | Source |
 |---|---|---|
-| tt, 1.2 V | 239.0 | convert bench at tt on commit a90d029 |
-| slow, 1.08 V | 134.2 | convert bench at slow, same commit |
-| fast, 1.32 V | 386.4 | convert bench at fast, same commit |
+| tt, 1.2 V | 239.0 | convert bench at tt in the CI run of commit e7ad479 |
+| slow, 1.08 V | 134.2 | convert bench at slow, same run |
+| fast, 1.32 V | 386.5 | convert bench at fast, same run |
 
 Power counts VDDA, VREF and VCM over the converted conversions. The specification limits it at
 typical and 1.2 V only (250 uW). The flash comparator is drawn at
