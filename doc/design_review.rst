@@ -279,7 +279,9 @@ Its findings and their cover:
      - One command bench, convert, carries every converter row: three chains a corner of three
        conversions each, started with the block runs of the model beside them; the Makefile
        gives the macro's signoff run seven jobs.
-     - README, Simulation time: each bench's wall time and the run's CPU time.
+     - README, Simulation time: each bench's wall time and the run's CPU time (65.2 minutes
+       for commit f9acbe1; 92.3 minutes for commit e7ad479 with the model-moving fault and the
+       block decks four at a time, both undone in commit f58b79b, whose CI time is not measured).
    * - M9
      - A fit of every tap is rank deficient at tt and slow, where codes 0 and 7 never occur, and a
        CI fit unlike the production fit would judge a procedure the product never uses.
