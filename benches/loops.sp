@@ -1,472 +1,276 @@
 giar loop gains of both integrators
 
-* each ota sits in a bench copy of its integrator with the same kit passives, reset switches, dac cell
-* and next-stage loads. The loop is broken at the ota input gates and at the cmfb pair gate, where a
-* 1 kH choke closes it at dc and a 1 F capacitor brings the test signal, so T = -returned/injected.
-* Kit devices of the pair sizes stand in for the gate load lost at the break, and 10 Mohm across each
-* integrating capacitor fixes the operating point (it acts below 2 kHz).
+* Each state is a copy of the macro's analog loop wired as giar_adc wires it: both integrators, the
+* dac, the loop comparator with its summer, the residue sampler and the flash, with the clocks parked.
+* The integrators are bench copies whose ota pins are brought out, so that each loop can be cut at
+* the ota input gates (differential) or between cms and cmg (common mode) while every other loop
+* stays closed. Each cut is measured by a voltage and then a current injection, one ac run each, and
+* the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+.include ../circuits/giar_flash.sp
 
 .param vcm=0.45 vref=0.5
 
-* supplies and references
 vdd vdda 0 {vdd}
-ven en_s 0 {vdd}
-ren en_s en 1k
-vvcm vcm_s 0 {vcm}
-rvcm vcm_s vcm 1k
-cvcm vcm 0 100n
-vvref vref_s 0 {vref}
-rvref vref_s vref 10
-cvref vref 0 100n
 vlo lo 0 0
-vhi hi 0 {vdd}
-vrep rep 0 0.25
 
-* injection
-vdmp dmp 0 dc 0 ac 0.5
-vdmn dmn 0 dc 0 ac -0.5
-vcmi cmi 0 dc 0 ac 1
+* injection controls, one at a time set to 1 for its ac run
+* d: differential at the gates, c: common mode at cmg; 1 and 2: the ota; v and i: the injection
+vd1v d1v 0 dc 0 ac 0
+vd1i d1i 0 dc 0 ac 0
+vd2v d2v 0 dc 0 ac 0
+vd2i d2i 0 dc 0 ac 0
+vc1v c1v 0 dc 0 ac 0
+vc1i c1i 0 dc 0 ac 0
+vc2v c2v 0 dc 0 ac 0
+vc2i c2i 0 dc 0 ac 0
 
-.subckt open1 vdda en vcm vref clk den rst lo dmp dmn cmi rep
-xb vdda lo en nb giar_bias
-xo vdda lo nb vcm gip gin x1p x1n cms cmg lo vdda giar_ota ns=16 n5=8 cw=33.5u rl=13.3u
-lbp gip vgn 1k
-cbp gip dmp 1
-lbn gin vgp 1k
-cbn gin dmn 1
-lcm cmg cms 1k
-ccm cmg cmi 1
-xgp rep vgn rep lo sg13_lv_nmos w=72u l=3u ng=6
-xgn rep vgp rep lo sg13_lv_nmos w=72u l=3u ng=6
-xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
+* The integrators have no dc path from output to input, and leakage at fast moves an open one to a
+* rail. A servo across each integrating capacitor nulls its differential voltage at dc: it acts on
+* the differential mode alone like a 1 kH choke, which resonates with the capacitor below 3 kHz,
+* under the sweep. A common-mode path there would let the ota latch with its input pair off.
+.subckt dmdc xp xn gp gn lo
+bsense lo s i = 1u*(v(xp,gp) - v(xn,gn))
+csense s lo 1n
+rsense s lo 1g
+bfeedp lo gp i = 1u*v(s)
+bfeedn lo gn i = -1u*v(s)
+.ends
 
-* integrator 1 passives, reset switches and the open start-up pin, as in giar_int1
-xrsp vcm inp lo rppd w=2u l=7.4u
-xrsn vcm inn lo rppd w=2u l=7.4u
-xrip inp vgp lo rppd w=1u l=419.6u
-xrin inn vgn lo rppd w=1u l=419.6u
+.subckt int1cut vdda vssa en vcm rst inp inn vgp vgn x1p x1n gp gn cms cmg
+xbias vdda vssa en nb giar_bias
+xota vdda vssa nb vcm gp gn x1p x1n cms cmg rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u
+xrip inp vgp vssa rppd w=1u l=419.6u
+xrin inn vgn vssa rppd w=1u l=419.6u
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u
 xc1n x1n vgn cap_cmim w=81.6u l=81.6u
 xcvg vgp vgn cap_cmim w=44.72u l=44.72u
-rfp x1p vgp 10meg
-rfn x1n vgn 10meg
-xinv rstb rst vdda lo sg13g2_inv_1
-xson x1p rst x1n lo sg13_lv_nmos w=16u l=0.13u
-xsop x1p rstb x1n vdda sg13_lv_pmos w=32u l=0.13u
-xsgn vgp rst vgn lo sg13_lv_nmos w=16u l=0.13u
-xsgp vgp rstb vgn vdda sg13_lv_pmos w=32u l=0.13u
-xhpn vgp lo vcm lo sg13_lv_nmos w=4u l=0.13u
-xhpp vgp vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
-xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
-xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
-xdac vdda lo vref clk den vdda vgp vgn giar_dac
-
-* next stages: r2 into integrator 2 (its virtual ground taken as vcm), the summer with its other
-* two branches at vcm, and the wire, each a copy of the block's own device
-xr2p x1p vcm lo rppd w=1u l=1042.1u
-xr2n x1n vcm lo rppd w=1u l=1042.1u
-xsumnx1 x1p sn lo rppd w=0.5u l=377.3u
-xsumpx1 x1n sp lo rppd w=0.5u l=377.3u
-xsumpu vcm sp lo rppd w=0.5u l=787.4u
-xsumnu vcm sn lo rppd w=0.5u l=787.4u
-xsumpx2 vcm sp lo rppd w=0.5u l=484.1u
-xsumnx2 vcm sn lo rppd w=0.5u l=484.1u
-xsumcp sp lo cap_cmim w=5.8u l=5.8u
-xsumcn sn lo cap_cmim w=5.8u l=5.8u
-xwx1p x1p lo cap_cmim w=5.7u l=5.7u
-xwx1n x1n lo cap_cmim w=5.7u l=5.7u
+xdc x1p x1n vgp vgn vssa dmdc
+xwx1p x1p vssa cap_cmim w=5.7u l=5.7u
+xwx1n x1n vssa cap_cmim w=5.7u l=5.7u
+xirst rstn rst hold vdda vssa sg13g2_nor2_1
+xinv rstx rstn vdda vssa sg13g2_inv_1
+xson x1p rstx x1n vssa sg13_lv_nmos w=16u l=0.13u
+xsop x1p rstn x1n vdda sg13_lv_pmos w=32u l=0.13u
+xsgn vgp rstx vgn vssa sg13_lv_nmos w=16u l=0.13u
+xsgp vgp rstn vgn vdda sg13_lv_pmos w=32u l=0.13u
+xhpn vgp hold vcm vssa sg13_lv_nmos w=4u l=0.13u
+xhpp vgp holdb vcm vdda sg13_lv_pmos w=8u l=0.13u
+xhnn vgn hold vcm vssa sg13_lv_nmos w=4u l=0.13u
+xhnp vgn holdb vcm vdda sg13_lv_pmos w=8u l=0.13u
+xrh en enr vssa rppd w=1u l=1934u
+xch enr vssa cap_cmim w=44.66u l=44.66u
+xih hold enr vdda vssa sg13g2_inv_1
+xihb holdb hold vdda vssa sg13g2_inv_1
 .ends
 
-.subckt open2 vdda en vcm rst lo dmp dmn cmi rep
-xb vdda lo en nb giar_bias
-xo vdda lo nb vcm gip gin x2p x2n cms cmg lo vdda giar_ota nt=8 nf=2 nc=2 ns=4 n5=2 cw=40.8u rl=30u
-lbp gip vgn 1k
-cbp gip dmp 1
-lbn gin vgp 1k
-cbn gin dmn 1
-lcm cmg cms 1k
-ccm cmg cmi 1
-xgp rep vgn rep lo sg13_lv_nmos w=72u l=3u ng=6
-xgn rep vgp rep lo sg13_lv_nmos w=72u l=3u ng=6
-xgc rep cms rep lo sg13_lv_nmos w=16u l=1u
-
-* integrator 2 passives, reset switches and the open start-up pin, as in giar_int2
-xr2p vcm vgp lo rppd w=1u l=1042.1u
-xr2n vcm vgn lo rppd w=1u l=1042.1u
+.subckt int2cut vdda vssa en vcm rst x1p x1n vgp vgn x2p x2n gp gn cms cmg
+xbias vdda vssa en nb giar_bias
+xota vdda vssa nb vcm gp gn x2p x2n cms cmg rstx rstn giar_ota nt=8 nf=2 nc=2 ns=4 n5=2 cw=40.8u rl=30u
+xr2p x1p vgp vssa rppd w=1u l=1042.1u
+xr2n x1n vgn vssa rppd w=1u l=1042.1u
 xc2p x2p vgp cap_cmim w=51.58u l=51.58u
 xc2n x2n vgn cap_cmim w=51.58u l=51.58u
-rfp x2p vgp 10meg
-rfn x2n vgn 10meg
-xinv rstb rst vdda lo sg13g2_inv_1
-xson x2p rst x2n lo sg13_lv_nmos w=8u l=0.13u
-xsop x2p rstb x2n vdda sg13_lv_pmos w=16u l=0.13u
-xsgn vgp rst vgn lo sg13_lv_nmos w=8u l=0.13u
-xsgp vgp rstb vgn vdda sg13_lv_pmos w=16u l=0.13u
-xhpn vgp lo vcm lo sg13_lv_nmos w=4u l=0.13u
-xhpp vgp vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
-xhnn vgn lo vcm lo sg13_lv_nmos w=4u l=0.13u
-xhnp vgn vdda vcm vdda sg13_lv_pmos w=8u l=0.13u
-
-* next stages: the summer with its other two branches at vcm, the residue sampler's hold capacitors
-* (their far plates at the mid-tap while tracking) and the wire, each a copy of the block's own device
-xsumpx2 x2p sp lo rppd w=0.5u l=484.1u
-xsumnx2 x2n sn lo rppd w=0.5u l=484.1u
-xsumpu vcm sp lo rppd w=0.5u l=787.4u
-xsumnu vcm sn lo rppd w=0.5u l=787.4u
-xsumpx1 vcm sp lo rppd w=0.5u l=377.3u
-xsumnx1 vcm sn lo rppd w=0.5u l=377.3u
-xsumcp sp lo cap_cmim w=5.8u l=5.8u
-xsumcn sn lo cap_cmim w=5.8u l=5.8u
-xholdp x2n vmid cap_cmim w=28.6u l=28.6u
-xholdn x2p vmid cap_cmim w=28.6u l=28.6u
-vmid vmid lo 0.25
-xwx2p x2p lo cap_cmim w=5.7u l=5.7u
-xwx2n x2n lo cap_cmim w=5.7u l=5.7u
+xdc x2p x2n vgp vgn vssa dmdc
+xwx2p x2p vssa cap_cmim w=5.7u l=5.7u
+xwx2n x2n vssa cap_cmim w=5.7u l=5.7u
+xirst rstn rst hold vdda vssa sg13g2_nor2_1
+xinv rstx rstn vdda vssa sg13g2_inv_1
+xson x2p rstx x2n vssa sg13_lv_nmos w=8u l=0.13u
+xsop x2p rstn x2n vdda sg13_lv_pmos w=16u l=0.13u
+xsgn vgp rstx vgn vssa sg13_lv_nmos w=8u l=0.13u
+xsgp vgp rstn vgn vdda sg13_lv_pmos w=16u l=0.13u
+xhpn vgp hold vcm vssa sg13_lv_nmos w=4u l=0.13u
+xhpp vgp holdb vcm vdda sg13_lv_pmos w=8u l=0.13u
+xhnn vgn hold vcm vssa sg13_lv_nmos w=4u l=0.13u
+xhnp vgn holdb vcm vdda sg13_lv_pmos w=8u l=0.13u
+xrh en enr vssa rppd w=1u l=1934u
+xch enr vssa cap_cmim w=44.66u l=44.66u
+xih hold enr vdda vssa sg13g2_inv_1
+xihb holdb hold vdda vssa sg13g2_inv_1
 .ends
 
-* integrator 1 discharging the dac, charging it, and in reset; integrator 2 integrating and in reset
-xa vdda en vcm vref lo hi lo lo dmp dmn cmi rep open1
-xb vdda en vcm vref hi lo lo lo dmp dmn cmi rep open1
-xc vdda en vcm vref hi lo hi lo dmp dmn cmi rep open1
-xd vdda en vcm lo lo dmp dmn cmi rep open2
-xe vdda en vcm hi lo dmp dmn cmi rep open2
+* Injection at a cut from the return node r to the driven node g: a series source sets
+* v(g) - v(r) = k v(cv), and a current k v(ci) enters g. The current from r toward g is that of vm.
+.subckt inject r g cv ci lo k=1
+vm r a 0
+ev g a cv lo {k}
+gi lo g ci lo {k}
+.ends
 
-* start the references, which the operating point otherwise misses at slow, and o1 near the level
-* that the short second-stage devices hold it at, without which ff, 1.08 V and -40 C finds none
-.nodeset v(xa.nb)=0.3 v(xa.x1p)=0.45 v(xa.x1n)=0.45 v(xa.xo.o1p)=0.75 v(xa.xo.o1n)=0.75
-+ v(xb.nb)=0.3 v(xb.x1p)=0.45 v(xb.x1n)=0.45 v(xb.xo.o1p)=0.75 v(xb.xo.o1n)=0.75
-+ v(xc.nb)=0.3 v(xc.x1p)=0.45 v(xc.x1n)=0.45 v(xc.xo.o1p)=0.75 v(xc.xo.o1n)=0.75
-+ v(xd.nb)=0.3 v(xd.x2p)=0.45 v(xd.x2n)=0.45 v(xd.xo.o1p)=0.75 v(xd.xo.o1n)=0.75
-+ v(xe.nb)=0.3 v(xe.x2p)=0.45 v(xe.x2n)=0.45 v(xe.xo.o1p)=0.75 v(xe.xo.o1n)=0.75
-* 500 iterations for each gmin step against the default 50, because one step needs more than 200 at
-* ff, 1.08 V and -40 C. The transient fallback never settles with the 1 F and 1 kH parts and ends in
-* what looks like a latch.
-.options method=gear reltol=1e-4 itl2=500
+.subckt loop vdda lo d1v d1i d2v d2i c1v c1i c2v c2i clk=0 den=0 rst=0 strobe=0
+
+* clocks parked in the state, and the logic levels that follow as first guesses, because the
+* latches of the comparators and the inverter chains otherwise cost hundreds of newton iterations
+vclk clk lo {clk*vdd}
+vden den lo {den*vdd}
+vrst rst lo {rst*vdd}
+vstrobe strobe lo {strobe*vdd}
+.nodeset v(xi1.rstn)={(1-rst)*vdd} v(xi1.rstx)={rst*vdd} v(xi1.hold)=0 v(xi1.holdb)={vdd}
++ v(xi2.rstn)={(1-rst)*vdd} v(xi2.rstx)={rst*vdd} v(xi2.hold)=0 v(xi2.holdb)={vdd}
++ v(xdac.clkb)={(1-clk)*vdd} v(xdac.reqb)={(1-den*(1-clk))*vdd} v(xdac.p1)={clk*vdd} v(xdac.p2)={(1-clk)*vdd}
++ v(xdac.p1b)={(1-clk)*vdd} v(xdac.p1d)={clk*vdd} v(xdac.p2b)={clk*vdd} v(xdac.p2d)={(1-clk)*vdd}
++ v(xdac.polb)=0 v(xdac.spb)={clk*vdd} v(xdac.sp)={(1-clk)*vdd} v(xdac.snb)={vdd} v(xdac.sn)=0
++ v(xsmp.holdbuf)={rst*vdd} v(xsmp.holdb)={(1-rst)*vdd} v(xsmp.hold1)={rst*vdd} v(xsmp.track)={(1-rst)*vdd}
++ v(xsmp.trackb)={rst*vdd} v(xsmp.trackb1)={rst*vdd} v(xsmp.park)={rst*vdd}
++ v(xcmp.clkb)={(1-strobe)*vdd} v(xcmp.oa)={strobe*vdd} v(xcmp.ob)=0 v(decision)={strobe*vdd} v(xcmp.outb)={(1-strobe)*vdd}
++ v(xflash.refclkb)={vdd} v(xflash.strobe)=0 v(f0)=0 v(f1)=0 v(f2)=0 v(f3)=0 v(f4)=0 v(f5)=0 v(f6)=0
+* the references, which the operating point otherwise misses at slow, and o1 near the level that the
+* short second-stage devices hold it at, without which ff, 1.08 V and -40 C finds none
++ v(xi1.nb)=0.3 v(x1p)=0.45 v(x1n)=0.45 v(xi1.xota.o1p)=0.75 v(xi1.xota.o1n)=0.75
++ v(xi2.nb)=0.3 v(x2p)=0.45 v(x2n)=0.45 v(xi2.xota.o1p)=0.75 v(xi2.xota.o1n)=0.75
+
+* references and inputs through their source impedance
+ven vdda en 0
+vvcm vcm_s lo {vcm}
+rvcm vcm_s vcm 50
+vvref vref_s lo {vref}
+rvref vref_s vref 50
+vin in_s lo {vcm}
+rinp in_s inp 1k
+rinn in_s inn 1k
+cinp inp lo 0.5p
+cinn inn lo 0.5p
+
+* loop, each ota gate fed from its virtual ground and each cmg from its cms through an injection
+xi1 vdda lo en vcm rst inp inn vgp vgn x1p x1n g1p g1n cs1 cg1 int1cut
+xj1p vgn g1p d1v d1i lo inject k=0.5
+xj1n vgp g1n d1v d1i lo inject k=-0.5
+xj1c cs1 cg1 c1v c1i lo inject
+xi2 vdda lo en vcm rst x1p x1n v2p v2n x2p x2n g2p g2n cs2 cg2 int2cut
+xj2p v2n g2p d2v d2i lo inject k=0.5
+xj2n v2p g2n d2v d2i lo inject k=-0.5
+xj2c cs2 cg2 c2v c2i lo inject
+xdac vdda lo vref clk den vdda vgp vgn giar_dac
+xcmp vdda lo strobe inp inn x1p x1n x2p x2n decision giar_cmp
+
+* residue path and its output buffers, the flash in its precharge phase, the sampler holding in reset
+xsmp vdda lo rst vcm vmid x2p x2n rp rn giar_sampler
+xflash vdda lo vref lo rp rn vmid f0 f1 f2 f3 f4 f5 f6 giar_flash
+xth0 th0 f0 vdda lo sg13g2_buf_1
+xth1 th1 f1 vdda lo sg13g2_buf_1
+xth2 th2 f2 vdda lo sg13g2_buf_1
+xth3 th3 f3 vdda lo sg13g2_buf_1
+xth4 th4 f4 vdda lo sg13g2_buf_1
+xth5 th5 f5 vdda lo sg13g2_buf_1
+xth6 th6 f6 vdda lo sg13g2_buf_1
+.ends
+
+* integrating with c_d discharging, integrating with clk high and c_d charging, and reset in cycle 0
+xa vdda lo d1v d1i d2v d2i c1v c1i c2v c2i loop clk=0 den=1 rst=0 strobe=0
+xb vdda lo d1v d1i d2v d2i c1v c1i c2v c2i loop clk=1 den=0 rst=0 strobe=1
+xc vdda lo d1v d1i d2v d2i c1v c1i c2v c2i loop clk=1 den=0 rst=1 strobe=0
+
+* 100 newton iterations for each gmin step: a step that fails at 100 is retried smaller, where one
+* that runs to 500 costs four times the whole stepping at slow
+.options method=gear reltol=1e-4 itl2=100
 .control
-* at slow the first operating point falls back to a transient one; the second starts from it and converges
-op
-* the differential and common-mode loops are measured in separate runs, because in the discharging
-* state the outputs sit apart and each test signal also returns in the other mode
-alter @vcmi[acmag] = 0
-ac dec 50 100 1g
 
-* saturation margins from the operating point of the ac analysis
+* one ac run for each injection, in the order of the controls; plots ac1 to ac8
+foreach control vd1v vd1i vd2v vd2i vc1v vc1i vc2v vc2i
+  alter @{$control}[acmag] = 1
+  ac dec 50 10k 1g
+  alter @{$control}[acmag] = 0
+end
+
+* saturation margins of both otas from the last run's operating point, in the discharging state
 let satmin = 1
-let sat = abs(@n.xa.xo.xm1.nsg13_lv_nmos[vds]) - @n.xa.xo.xm1.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm2.nsg13_lv_nmos[vds]) - @n.xa.xo.xm2.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm1c.nsg13_lv_nmos[vds]) - @n.xa.xo.xm1c.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm2c.nsg13_lv_nmos[vds]) - @n.xa.xo.xm2c.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmt.nsg13_lv_nmos[vds]) - @n.xa.xo.xmt.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmvn.nsg13_lv_nmos[vds]) - @n.xa.xo.xmvn.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmvp.nsg13_lv_pmos[vds]) - @n.xa.xo.xmvp.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmvc.nsg13_lv_pmos[vds]) - @n.xa.xo.xmvc.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmvd.nsg13_lv_nmos[vds]) - @n.xa.xo.xmvd.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm3.nsg13_lv_pmos[vds]) - @n.xa.xo.xm3.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm4.nsg13_lv_pmos[vds]) - @n.xa.xo.xm4.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm3c.nsg13_lv_pmos[vds]) - @n.xa.xo.xm3c.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm4c.nsg13_lv_pmos[vds]) - @n.xa.xo.xm4c.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmfb.nsg13_lv_pmos[vds]) - @n.xa.xo.xmfb.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmfn.nsg13_lv_nmos[vds]) - @n.xa.xo.xmfn.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm5.nsg13_lv_pmos[vds]) - @n.xa.xo.xm5.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm6.nsg13_lv_pmos[vds]) - @n.xa.xo.xm6.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm7.nsg13_lv_nmos[vds]) - @n.xa.xo.xm7.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xm8.nsg13_lv_nmos[vds]) - @n.xa.xo.xm8.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmc1.nsg13_lv_nmos[vds]) - @n.xa.xo.xmc1.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmc2.nsg13_lv_nmos[vds]) - @n.xa.xo.xmc2.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmct.nsg13_lv_nmos[vds]) - @n.xa.xo.xmct.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmc3.nsg13_lv_pmos[vds]) - @n.xa.xo.xmc3.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xa.xo.xmc4.nsg13_lv_pmos[vds]) - @n.xa.xo.xmc4.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm1.nsg13_lv_nmos[vds]) - @n.xd.xo.xm1.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm2.nsg13_lv_nmos[vds]) - @n.xd.xo.xm2.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm1c.nsg13_lv_nmos[vds]) - @n.xd.xo.xm1c.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm2c.nsg13_lv_nmos[vds]) - @n.xd.xo.xm2c.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmt.nsg13_lv_nmos[vds]) - @n.xd.xo.xmt.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmvn.nsg13_lv_nmos[vds]) - @n.xd.xo.xmvn.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmvp.nsg13_lv_pmos[vds]) - @n.xd.xo.xmvp.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmvc.nsg13_lv_pmos[vds]) - @n.xd.xo.xmvc.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmvd.nsg13_lv_nmos[vds]) - @n.xd.xo.xmvd.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm3.nsg13_lv_pmos[vds]) - @n.xd.xo.xm3.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm4.nsg13_lv_pmos[vds]) - @n.xd.xo.xm4.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm3c.nsg13_lv_pmos[vds]) - @n.xd.xo.xm3c.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm4c.nsg13_lv_pmos[vds]) - @n.xd.xo.xm4c.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmfb.nsg13_lv_pmos[vds]) - @n.xd.xo.xmfb.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmfn.nsg13_lv_nmos[vds]) - @n.xd.xo.xmfn.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm5.nsg13_lv_pmos[vds]) - @n.xd.xo.xm5.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm6.nsg13_lv_pmos[vds]) - @n.xd.xo.xm6.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm7.nsg13_lv_nmos[vds]) - @n.xd.xo.xm7.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xm8.nsg13_lv_nmos[vds]) - @n.xd.xo.xm8.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmc1.nsg13_lv_nmos[vds]) - @n.xd.xo.xmc1.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmc2.nsg13_lv_nmos[vds]) - @n.xd.xo.xmc2.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmct.nsg13_lv_nmos[vds]) - @n.xd.xo.xmct.nsg13_lv_nmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmc3.nsg13_lv_pmos[vds]) - @n.xd.xo.xmc3.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
-end
-let sat = abs(@n.xd.xo.xmc4.nsg13_lv_pmos[vds]) - @n.xd.xo.xmc4.nsg13_lv_pmos[vdss]
-if sat < satmin
-  let satmin = sat
+foreach ota xi1 xi2
+  foreach dev xm1 xm2 xm1c xm2c xmt xmvn xmvd xmfn xm7 xm8 xmc1 xmc2 xmct
+    let sat = abs(@n.xa.{$ota}.xota.{$dev}.nsg13_lv_nmos[vds]) - @n.xa.{$ota}.xota.{$dev}.nsg13_lv_nmos[vdss]
+    if sat < satmin
+      let satmin = sat
+    end
+  end
+  foreach dev xmvp xmvc xm3 xm4 xm3c xm4c xmfb xm5 xm6 xmc3 xmc4
+    let sat = abs(@n.xa.{$ota}.xota.{$dev}.nsg13_lv_pmos[vds]) - @n.xa.{$ota}.xota.{$dev}.nsg13_lv_pmos[vdss]
+    if sat < satmin
+      let satmin = sat
+    end
+  end
 end
 let sat_margin_mv = satmin*1000
 print sat_margin_mv
 
+* loop gains in the last plot: Tv = -v(r)/v(g) and Ti = -i/(injected + i), with i from r toward g
+foreach state xa xb xc
+  let v1r = ac1.v({$state}.vgn) - ac1.v({$state}.vgp)
+  let v1g = ac1.v({$state}.g1p) - ac1.v({$state}.g1n)
+  let i1 = ac2.v.{$state}.xj1p.vm#branch - ac2.v.{$state}.xj1n.vm#branch
+  let dm1_$state = ((-v1r/v1g)*(-i1/(1 + i1)) - 1)/((-v1r/v1g) + (-i1/(1 + i1)) + 2)
+  let a1_{$state} = (ac1.v({$state}.x1p) - ac1.v({$state}.x1n))/v1g
+  let v2r = ac3.v({$state}.v2n) - ac3.v({$state}.v2p)
+  let v2g = ac3.v({$state}.g2p) - ac3.v({$state}.g2n)
+  let i2 = ac4.v.{$state}.xj2p.vm#branch - ac4.v.{$state}.xj2n.vm#branch
+  let dm2_$state = ((-v2r/v2g)*(-i2/(1 + i2)) - 1)/((-v2r/v2g) + (-i2/(1 + i2)) + 2)
+  let a2_{$state} = (ac3.v({$state}.x2p) - ac3.v({$state}.x2n))/v2g
+  let tv = -ac5.v({$state}.cs1)/ac5.v({$state}.cg1)
+  let ti = -ac6.v.{$state}.xj1c.vm#branch/(1 + ac6.v.{$state}.xj1c.vm#branch)
+  let cm1_$state = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -ac7.v({$state}.cs2)/ac7.v({$state}.cg2)
+  let ti = -ac8.v.{$state}.xj2c.vm#branch/(1 + ac8.v.{$state}.xj2c.vm#branch)
+  let cm2_$state = (tv*ti - 1)/(tv + ti + 2)
+end
 
-* dm loop gain: the gate fed from vgn (ip) returns as vgn, so T = v(vgp) - v(vgn)
-let ta = v(xa.vgp) - v(xa.vgn)
-let tb = v(xb.vgp) - v(xb.vgn)
-let tc = v(xc.vgp) - v(xc.vgn)
-let td = v(xd.vgp) - v(xd.vgn)
-let te = v(xe.vgp) - v(xe.vgn)
-let aa = v(xa.x1p) - v(xa.x1n)
-let ab = v(xb.x1p) - v(xb.x1n)
-let ad = v(xd.x2p) - v(xd.x2n)
-
-let mta = db(ta)
-let pta = 180/pi*cph(ta)
-meas ac fta when mta=0 fall=1
-meas ac qta find pta at=fta
-let pmta = 180 + qta
-let mtb = db(tb)
-let ptb = 180/pi*cph(tb)
-meas ac ftb when mtb=0 fall=1
-meas ac qtb find ptb at=ftb
-let pmtb = 180 + qtb
-let mtc = db(tc)
-let mtd = db(td)
-let ptd = 180/pi*cph(td)
-meas ac ftd when mtd=0 fall=1
-meas ac qtd find ptd at=ftd
-let pmtd = 180 + qtd
-let mte = db(te)
-let maa = db(aa)
-meas ac faa when maa=0 fall=1
-let mab = db(ab)
-meas ac fab when mab=0 fall=1
-let mad = db(ad)
-meas ac fad when mad=0 fall=1
+* unity-gain frequency of each ota's loaded gain and the margin at each crossover
+foreach gain a1_xa a1_xb a2_xa a2_xb
+  let mag = db({$gain})
+  meas ac f_{$gain} when mag=0 fall=1
+end
+foreach loop dm1_xa dm1_xb dm2_xa dm2_xb cm1_xa cm1_xb cm1_xc cm2_xa cm2_xb cm2_xc
+  let mag = db({$loop})
+  let phase = 180/pi*cph({$loop})
+  meas ac f_{$loop} when mag=0 fall=1
+  meas ac q_{$loop} find phase at=f_{$loop}
+  let pm_{$loop} = 180 + q_{$loop} - 360*floor((360 + q_{$loop})/360)
+end
 
 * least over the integrating states for gbw and pm, over every state for the stability rows
-let gbw1 = faa
-if fab < gbw1
-  let gbw1 = fab
+let gbw1 = 1e12
+let gbw2 = 1e12
+let pm1_deg = 360
+let pm2_deg = 360
+let cm_pm_min_deg = 360
+foreach state xa xb
+  if f_a1_$state < gbw1
+    let gbw1 = f_a1_$state
+  end
+  if f_a2_$state < gbw2
+    let gbw2 = f_a2_$state
+  end
+  if pm_dm1_$state < pm1_deg
+    let pm1_deg = pm_dm1_$state
+  end
+  if pm_dm2_$state < pm2_deg
+    let pm2_deg = pm_dm2_$state
+  end
+end
+foreach state xa xb xc
+  if pm_cm1_$state < cm_pm_min_deg
+    let cm_pm_min_deg = pm_cm1_$state
+  end
+  if pm_cm2_$state < cm_pm_min_deg
+    let cm_pm_min_deg = pm_cm2_$state
+  end
 end
 let gbw1_mhz = gbw1/1e6
-let pm1_deg = pmta
-if pmtb < pm1_deg
-  let pm1_deg = pmtb
-end
-let gbw2_mhz = fad/1e6
-let pm2_deg = pmtd
-let dm_pm_min_deg = pmta
-if pmtb < dm_pm_min_deg
-  let dm_pm_min_deg = pmtb
-end
-if pmtd < dm_pm_min_deg
-  let dm_pm_min_deg = pmtd
+let gbw2_mhz = gbw2/1e6
+let dm_pm_min_deg = pm1_deg
+if pm2_deg < dm_pm_min_deg
+  let dm_pm_min_deg = pm2_deg
 end
 
 * in reset the outputs and the virtual grounds are shorted across, so the differential loop gain
 * stays below unity and has no crossover; its peak is printed in place of a margin
-let dm_reset_peak_db = vecmax(mtc)
-if vecmax(mte) > dm_reset_peak_db
-  let dm_reset_peak_db = vecmax(mte)
+let dm_reset_peak_db = vecmax(db(dm1_xc))
+if vecmax(db(dm2_xc)) > dm_reset_peak_db
+  let dm_reset_peak_db = vecmax(db(dm2_xc))
 end
 if dm_reset_peak_db > 0
   let dm_pm_min_deg = 0
 end
-let gain1_db = vecmax(maa)
-let gain2_db = vecmax(mad)
-print gbw1_mhz pm1_deg gbw2_mhz pm2_deg dm_pm_min_deg dm_reset_peak_db gain1_db gain2_db
-
-* common-mode loop gain, T = -v(cms)
-alter @vcmi[acmag] = 1
-alter @vdmp[acmag] = 0
-alter @vdmn[acmag] = 0
-op
-ac dec 50 100 1g
-let ca = -v(xa.cms)
-let cb = -v(xb.cms)
-let cc = -v(xc.cms)
-let cd = -v(xd.cms)
-let ce = -v(xe.cms)
-let mca = db(ca)
-let pca = 180/pi*cph(ca)
-meas ac fca when mca=0 fall=1
-meas ac qca find pca at=fca
-let pmca = 180 + qca
-let mcb = db(cb)
-let pcb = 180/pi*cph(cb)
-meas ac fcb when mcb=0 fall=1
-meas ac qcb find pcb at=fcb
-let pmcb = 180 + qcb
-let mcc = db(cc)
-let pcc = 180/pi*cph(cc)
-meas ac fcc when mcc=0 fall=1
-meas ac qcc find pcc at=fcc
-let pmcc = 180 + qcc
-let mcd = db(cd)
-let pcd = 180/pi*cph(cd)
-meas ac fcd when mcd=0 fall=1
-meas ac qcd find pcd at=fcd
-let pmcd = 180 + qcd
-let mce = db(ce)
-let pce = 180/pi*cph(ce)
-meas ac fce when mce=0 fall=1
-meas ac qce find pce at=fce
-let pmce = 180 + qce
-
-* least over every state
-let cm_pm_min_deg = pmca
-if pmcb < cm_pm_min_deg
-  let cm_pm_min_deg = pmcb
-end
-if pmcc < cm_pm_min_deg
-  let cm_pm_min_deg = pmcc
-end
-if pmcd < cm_pm_min_deg
-  let cm_pm_min_deg = pmcd
-end
-if pmce < cm_pm_min_deg
-  let cm_pm_min_deg = pmce
-end
-print cm_pm_min_deg
-echo pmca $&pmca pmcb $&pmcb pmcc $&pmcc pmcd $&pmcd pmce $&pmce fca $&fca fcb $&fcb fcc $&fcc fcd $&fcd fce $&fce
+print gbw1_mhz pm1_deg gbw2_mhz pm2_deg dm_pm_min_deg dm_reset_peak_db cm_pm_min_deg
+echo cm1 $&pm_cm1_xa $&pm_cm1_xb $&pm_cm1_xc at $&f_cm1_xa $&f_cm1_xb $&f_cm1_xc
+echo cm2 $&pm_cm2_xa $&pm_cm2_xb $&pm_cm2_xc at $&f_cm2_xa $&f_cm2_xb $&f_cm2_xc
 .endc
 .end

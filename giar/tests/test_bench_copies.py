@@ -37,17 +37,11 @@ OFFSET = ROOT / "benches/offset.sp"
 BLOCK = {name: ROOT / f"circuits/{name}.sp" for name in
          ("giar_int1", "giar_int2", "giar_cmp", "giar_sampler")}
 
+RESET_AND_HOLD = ["xirst", "xinv", "xson", "xsop", "xsgn", "xsgp", "xhpn", "xhpp", "xhnn", "xhnp", "xrh",
+                  "xch", "xih", "xihb"]
 COPIES = [
-    ("open1", "giar_int1", ["xrip", "xrin", "xc1p", "xc1n", "xcvg", "xson", "xsop", "xsgn", "xsgp",
-                            "xhpn", "xhpp", "xhnn", "xhnp", "xwx1p", "xwx1n"]),
-    ("open1", "giar_int2", ["xr2p", "xr2n"]),
-    ("open1", "giar_cmp", ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2",
-                           "xsumcp", "xsumcn"]),
-    ("open2", "giar_int2", ["xr2p", "xr2n", "xc2p", "xc2n", "xson", "xsop", "xsgn", "xsgp",
-                            "xhpn", "xhpp", "xhnn", "xhnp", "xwx2p", "xwx2n"]),
-    ("open2", "giar_cmp", ["xsumpu", "xsumnu", "xsumpx1", "xsumnx1", "xsumpx2", "xsumnx2",
-                           "xsumcp", "xsumcn"]),
-    ("open2", "giar_sampler", ["xholdp", "xholdn"]),
+    ("int1cut", "giar_int1", ["xbias", "xrip", "xrin", "xc1p", "xc1n", "xcvg", "xwx1p", "xwx1n"] + RESET_AND_HOLD),
+    ("int2cut", "giar_int2", ["xbias", "xr2p", "xr2n", "xc2p", "xc2n", "xwx2p", "xwx2n"] + RESET_AND_HOLD),
 ]
 
 
@@ -66,27 +60,27 @@ def test_offset_bench_summer_copies_match_the_comparator():
         assert copies[name] == originals[name], f"offset bench {name} differs from giar_cmp.{name}"
 
 
-@pytest.mark.parametrize("bench_subckt, block", [("open1", "giar_int1"), ("open2", "giar_int2")])
+@pytest.mark.parametrize("bench_subckt, block", [("int1cut", "giar_int1"), ("int2cut", "giar_int2")])
 def test_loops_bench_otas_match_the_integrators(bench_subckt, block):
-    assert devices(LOOPS, bench_subckt)["xo"] == devices(BLOCK[block], block)["xota"]
+    assert devices(LOOPS, bench_subckt)["xota"] == devices(BLOCK[block], block)["xota"]
 
 
 def test_a_changed_copy_is_seen(tmp_path):
     changed = tmp_path / "loops.sp"
     changed.write_text(LOOPS.read_text().replace("xc2p x2p vgp cap_cmim w=51.58u l=51.58u",
                                                  "xc2p x2p vgp cap_cmim w=51.0u l=51.58u"))
-    assert devices(changed, "open2")["xc2p"] != devices(BLOCK["giar_int2"], "giar_int2")["xc2p"]
+    assert devices(changed, "int2cut")["xc2p"] != devices(BLOCK["giar_int2"], "giar_int2")["xc2p"]
 
 
 def test_a_missing_subcircuit_fails():
     with pytest.raises(ValueError):
-        devices(LOOPS, "open3")
+        devices(LOOPS, "int3cut")
 
 
 def test_ota1_copies_carry_the_integrators_sizes():
     """The loops and start benches instantiate OTA1 on its own; its parameters must be giar_int1's."""
     ota1 = devices(BLOCK["giar_int1"], "giar_int1")["xota"][1]
-    assert devices(LOOPS, "open1")["xo"][1] == ota1
+    assert devices(LOOPS, "int1cut")["xota"][1] == ota1
     start = {}
     for line in (ROOT / "benches/start.sp").read_text().splitlines():
         words = line.split(";")[0].split()
