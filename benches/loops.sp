@@ -39,7 +39,7 @@ bfeedn lo gn i = -1u*v(s)
 
 .subckt int1cut vdda vssa en vcm rst inp inn vgp vgn x1p x1n gp gn cms cmg
 xbias vdda vssa en nb giar_bias
-xota vdda vssa nb vcm gp gn x1p x1n cms cmg rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u
+xota vdda vssa nb vcm gp gn x1p x1n cms cmg rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u csw=16u
 xrip inp vgp vssa rppd w=1u l=419.6u
 xrin inn vgn vssa rppd w=1u l=419.6u
 xc1p x1p vgp cap_cmim w=81.6u l=81.6u

@@ -27,7 +27,7 @@ rkicken skick enkick 1k
 .subckt refpair sup en vcm kick1=0 kick2=0
 va1 sup s1 0
 xb1 s1 0 en nb1 giar_bias
-xo1 sup 0 nb1 vcm vcm vcm o1p o1n c1 c1 0 sup giar_ota ns=16 n5=8 cw=33.5u rl=13.3u
+xo1 sup 0 nb1 vcm vcm vcm o1p o1n c1 c1 0 sup giar_ota ns=16 n5=8 cw=33.5u rl=13.3u csw=16u
 ik1 0 nb1 pwl(0 0 1u 0 1.01u {kick1} 3u {kick1} 3.01u 0)
 va2 sup s2 0
 xb2 s2 0 en nb2 giar_bias

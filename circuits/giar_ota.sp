@@ -1,6 +1,6 @@
 .subckt giar_ota vdda vssa nb vcm ip in op on cms cmg clr clrb
 * unit counts and compensation, set per instance
-+ nt=10 nf=3 nc=2 ns=8 n5=4 cw=38.7u rl=15.2u
++ nt=10 nf=3 nc=2 ns=8 n5=4 cw=38.7u rl=15.2u csw=8u
 
 * input pair, cascodes, tail
 xm1 d1n ip tail vssa sg13_lv_nmos w=72u l=3u ng=6 ; 216 um2 for offset, weak to moderate inversion
@@ -59,8 +59,8 @@ xrzn zn o1p vssa rppd w=1u l={rl}             ; matched to rzp
 * common-mode sense and feedback
 xrsp op cms vssa rppd w=1u l=1160u            ; 300 kohm, light against the integrator loads
 xrsn on cms vssa rppd w=1u l=1160u            ; matched to rsp
-xcsp op cms cap_cmim w=8u l=8u                ; 0.1 pf lead across each sense resistor
-xcsn on cms cap_cmim w=8u l=8u                ; matched to csp
+xcsp op cms cap_cmim w={csw} l={csw}          ; lead across each sense resistor, 0.1 pf at 8 um
+xcsn on cms cap_cmim w={csw} l={csw}          ; matched to csp
 xmc1 cmf cmg ct vssa sg13_lv_nmos w=16u l=1u  ; one 16 um finger, low vgs for tail headroom, gm low enough for the cm margin
 xmc2 cmr vcm ct vssa sg13_lv_nmos w=16u l=1u  ; matched to mc1
 xmct ct nb vssa vssa sg13_lv_nmos w={nc*4u} l=2u ng={nc} ; mirror units, about the load current that m3c needs

@@ -249,8 +249,8 @@ Its findings and their cover:
        so a change to giar_int1, giar_int2 or giar_cmp went unseen there (the sampler load was
        0.5 pF against the block's 1.23 pF).
      - moderate
-     - The loops bench copies every passive device for device, the summer branches and the
-       sampler's hold capacitors included.
+     - The loops bench wires the DAC, comparator, sampler and flash themselves, as giar_adc does,
+       and copies only the integrators, device for device, to bring out the OTA pins.
      - ``giar/tests/test_bench_copies.py`` holds each copy to its block's instance.
    * - M6
      - Each integrator left the cycle-0 reset holding about 1.7% of the previous conversion's
@@ -321,4 +321,9 @@ Its findings and their cover:
        (67.91 dB); OTA1's smaller Miller capacitor, which brings the DAC charge in sooner, met
        it (68.04 dB, 0.45 dB of it from noise).
      - model bench at tt, slow and fast.
-
+   * - M14
+     - OTA1's common-mode loop, cut at cms with its differential loop closed, had 41.5 deg at
+       fast; the earlier bench grounded the OTA gates and read 51.5.
+     - moderate
+     - 0.38 pF lead across OTA1's sense resistors.
+     - loops bench, row stable_cm.

@@ -100,6 +100,7 @@ block.
 | With OTA1's output stage doubled and its zero resistor at 7.6 um, the loops bench read pm_int1 55.07 deg at fast against 55 | The resistor had been halved with gm5 doubled, which kept the zero near 1/gm5, where it gives no phase lead | Zero resistor at 13.3 um, near 1.75/gm5: 61.3 deg at fast and 71.9 deg at slow; 9.5 and 11.4 um read 57.3 and 59.4 deg at fast (loops bench at fast and slow for each length, circuits of commit 202e19a) |
 | With that mend the convert bench read error_mv 8.154 mV at tt against 8 (function_tt), a gain 2.2% low at every check input | The model's block runs gave an input gain 1/(R_in C1) of 876,209 against 900,900 1/s in the design, and a DAC step on x1 0.5% under 0.3 V, so R_in C_D came out 2.3% above the value behind the design coefficients; on the circuits before, the excess was 1.5% (5.51 mV in the CI run of commit c1ee563) | R_in at 419.6 um in place of 429.2 um: input gain 895,802 1/s at tt and a ratio to the DAC step within 0.02% of the design (model bench at tt), then error_mv 0.428 mV in the convert bench at tt on commit a90d029 |
 | After the OTA mend for ff, 1.08 V and 85 C the offset bench read 4.2e-4 of C_D's charge left at the clock rise at slow against 1e-4 (dac_complete), 8.9e-6 at tt and 3.7e-6 at fast | The longer second-stage input fingers load o1, and OTA1 now brings the virtual grounds back monotonically with a time constant near 29 ns at slow. Before, they overshot slightly and crossed zero near the measuring point | OTA1's compensation capacitor at 34.6, 33.5, 32.5 and 31.0 um (38.7 um before, zero resistor 13.3 um except 15.2 um at 32.5 um) read 1.0e-4, 6.1e-5, 4.8e-5 and 1.5e-5 left at slow and pm_int1 62.2, 59.3, 57.8 and 52.5 deg at fast (offset bench at slow, loops bench at fast, circuits of commit a90d029). 33.5 um is in the circuits from commit 3b57e52: 1.0e-6, 6.1e-5 and 3.2e-6 left at tt, slow and fast, pm_int1 64.5, 69.8 and 59.3 deg, stable_cm 51.5 deg at fast, and the start, timing, model and convert rows met at every corner (signoff sim of each bench at each corner, 2026-12-22) |
+| With the loops bench measuring each OTA in the macro's analog loop, OTA1's common-mode loop read 45.1, 49.3 and 41.5 deg of margin at tt, slow and fast against 45 (stable_cm), where the earlier bench had read 51.5 deg at fast | The output common mode reaches the input pair through C1 and the virtual grounds, a positive loop that makes the CMFB loop open-loop unstable and turns its phase through 180 deg while its gain is still about 17 dB. The earlier bench fed each OTA gate from the differential injection source through 1 F and held it at ac ground for the common-mode run, which cut that path out; it also loaded integrator 2 with ideal hold capacitors in place of the sampler and flash | The bench now wires the real blocks as giar_adc does and cuts each loop with voltage and current injection, every other loop closed. A lead across OTA1's sense resistors of 12, 14, 16 and 20 um (8 um before) read 50.7, 54.3, 56.8 and 59.6 deg at fast (tt 53.1, 56.4, 58.8 at 12 to 16 um; slow 55.5, 58.3, 60.5). Half or twice the CMFB pair width read 44.0 and 38.0 deg, one and a half times the CMFB tail current 40.0 deg, and half of it left the loop unstable, with the 16 um lead too (OTA1's common-mode cut alone at fast, 2026-12-23). 16 um (0.38 pF) is in the circuits: stable_cm 57.5, 60.5 and 54.5 deg at tt, slow and fast, OTA2's the least at fast, with pm_int1 63.3, 68.4 and 58.0 deg and dac_complete 2.5e-7, 5.1e-5 and 3.9e-6 (signoff sim loops and offset at each corner, 2026-12-23) |
 | The production fit on 64 calibration inputs spaced evenly over the range read 54.2 dB at slow on the ideal loop, against 68 to 69 dB for other sets of the same size | The held residue repeats every 0.3 to 0.5 mV of input, and an even 12 mV spacing sampled it at nearly one phase, so the levels of the wide outer bins missed their centroids | Each calibration input is moved by up to 1 mV by a golden-ratio sequence; 128 inputs then read 68.5 to 68.8 dB at slow for four phases of the sequence |
 
 ## Simulation time
