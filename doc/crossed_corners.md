@@ -259,6 +259,37 @@ The timing bench was not rerun at the crossings. At tt, slow and fast its rows m
 sampler and the comparator are unchanged, so the flash bench and the trips deck stand as run
 above.
 
-In all, the crossings found one failure: at ff, 1.08 V and 85 C the OTAs' first stage had no
-room, so the integrators did not start (cm_start 444 mV, saturation margin -85 mV). It is mended,
-and the case stays in `make crossed` as the corner ff_hot_low.
+## OTA1's common-mode lead
+
+The loops bench of commit e11a50a measures each OTA in the macro's analog loop with the real
+sampler and flash behind integrator 2, and cuts each common-mode loop between cms and cmg with its
+differential loop closed. Commit eb8dc3c adds a 0.38 pF lead across each of OTA1's sense
+resistors. `make crossed CROSSED_BENCHES="loops start" CROSSED_JOBS=2` ran both benches on those
+circuits at every crossing (2026-12-23 from 02:37 UTC, 19 minutes, of which 14 for the loops bench
+at ss_rc_bcs, where every stepping method failed and each operating point came from ngspice's
+transient start):
+
+| Row | Limit | ss_hot_high | ff_cold_low | tt_rc_wcs | tt_rc_bcs | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|---|---|---|
+| gbw_int1 (MHz) | at least 6 | 13.10 | 18.60 | 13.59 | 17.98 | 18.15 | 16.98 | 14.45 |
+| pm_int1 (deg) | at least 55 | 66.4 | 59.6 | 66.6 | 59.5 | 57.8 | 60.3 | 66.0 |
+| gbw_int2 (MHz) | at least 6 | 10.88 | 14.88 | 11.39 | 14.45 | 14.80 | 13.06 | 12.90 |
+| pm_int2 (deg) | at least 55 | 85.7 | 80.9 | 86.8 | 78.8 | 77.0 | 79.5 | 85.5 |
+| stable_dm (deg) | at least 45 | 66.4 | 59.6 | 66.6 | 59.5 | 57.8 | 60.3 | 66.0 |
+| stable_cm (deg) | at least 45 | 59.6 | 54.9 | 60.3 | 54.3 | 55.9 | 54.0 | 60.7 |
+| saturation_margin (mV) | at least 50 | 64.0 | 90.7 | 95.8 | 81.9 | 47.3 (missed) | 51.8 | 108.6 |
+| bias_start | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| cm_start (mV) | at most 50 | 12.0 | 6.4 | 9.4 | 10.3 | 36.9 | 7.5 | 11.9 |
+
+The saturation margin at ff_hot_low is missed by OTA2's input cascodes (47.3 mV). The circuits
+there are those of the table above, where the earlier bench read 59.6 mV: that bench fed
+integrator 2's input resistors from VCM, while in the macro they come from x1, whose common mode
+sits 23 mV above VCM at ff, 1.08 V and 85 C, and lifts OTA2's pair and cascodes with it. The row is
+judged in CI at tt, slow and fast only, where it reads 89.4, 61.2 and 68.4 mV, and the miss stands
+in `signoff/pending`. Before the lead, the same bench read stable_cm 43.3 deg at ff_hot_low and
+42.1 deg at ff_cold_low (loops bench alone at each, commit e11a50a).
+
+In all, the crossings found two failures at ff, 1.08 V and 85 C. The OTAs' first stage had no
+room, so the integrators did not start (cm_start 444 mV, saturation margin -85 mV); it is mended,
+and the case stays in `make crossed` as the corner ff_hot_low. OTA2's cascodes there have 47.3 mV
+of the 50 mV saturation margin, which is open.
