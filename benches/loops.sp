@@ -132,7 +132,8 @@ rinn in_s inn 1k
 cinp inp lo 0.5p
 cinn inn lo 0.5p
 
-* loop, each ota gate fed from its virtual ground and each cmg from its cms through an injection
+* loop, each ota gate fed from its virtual ground and each cmg from its cms through an injection,
+* the dac polarity held at +1
 xi1 vdda lo en vcm rst inp inn vgp vgn x1p x1n g1p g1n cs1 cg1 int1cut
 xj1p vgn g1p d1v d1i lo inject k=0.5
 xj1n vgp g1n d1v d1i lo inject k=-0.5

@@ -24,13 +24,11 @@ the reference manual.
 
 ## Results
 
-The tables are signoff's spec tables from the CI run of commit e7ad479 (`.ci/run` on a clean
-clone with an empty HOME, 8 cores, nothing else running, 2026-12-22 from 04:46 UTC). Both
-configurations read `SIGNOFF PASS`: all 37 items of `signoff/giar.toml` and its three planted
-faults, and all of `signoff/giar_flash.toml` with its fault. The run took 92.3 minutes of wall
-time and 573 CPU minutes, over the 75 minutes that CI may take. Commit f58b79b cuts the time
-(Simulation time below) without touching a circuit or bench, and has not been measured in a CI
-run. The flash comparator and ladder are
+The tables are signoff's spec tables from the CI run of commit eb8dc3c (`.ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-23 from 02:49 UTC, with one crossed-corner run of the
+loops bench beside it for its first 7 minutes). Both configurations read `SIGNOFF PASS`: all 37
+items of `signoff/giar.toml` and its two planted faults, and all of `signoff/giar_flash.toml` with
+its fault. The run took 30.8 minutes of wall time and 223 CPU minutes. The flash comparator and ladder are
 simulated from their extracted layouts in both configurations, every other block from its
 schematic with estimated wire loads; signoff labels a bench with any schematic block "on the
 schematic". The model rows are figures of the real-number model with block parameters from that
@@ -38,41 +36,41 @@ run's own simulations at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 68.036 | dB | slow | 68.036 | 72.083 | met on the schematic |
-| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 68.036 | dB | slow | 68.036 | 72.083 | missed on the schematic (stretch) |
+| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 68.049 | dB | slow | 68.049 | 72.157 | met on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 68.049 | dB | slow | 68.049 | 72.157 | missed on the schematic (stretch) |
 | Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 1.2034 | mV | tt | 1.2034 | 1.2034 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 239.02 | uW | tt | 239.02 | 239.02 | met on the schematic |
-| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.0876 | mV | tt | 0.0435 | 0.0876 | met on the schematic |
-| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3294 |  | fast | 0.1638 | 0.3294 | met on the schematic |
-| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.6592 | mV | slow | 0.0488 | 0.6592 | met on the schematic |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98823 | mV | tt, sigma of 30 samples | 0.98823 | 0.98823 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 239.04 | uW | tt | 239.04 | 239.04 | met on the schematic |
+| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.1032 | mV | slow | 0.0451 | 0.1032 | met on the schematic |
+| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3309 |  | fast | 0.1673 | 0.3309 | met on the schematic |
+| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.647 | mV | slow | 0.0366 | 0.647 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98843 | mV | tt, sigma of 30 samples | 0.98843 | 0.98843 | met on the schematic |
 | Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 12.683 | MHz | slow | 12.683 | 12.683 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 69.799 | deg | slow | 69.799 | 69.799 | met on the schematic |
-| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 11.735 | MHz | slow | 11.735 | 11.735 | met on the schematic |
-| Second integrator loop phase margin | at least 55 | 87.851 | deg | slow | 87.851 | 87.851 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 59.307 | deg | fast | 59.307 | 69.799 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 51.491 | deg | fast | 51.491 | 64.567 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 12.076 | MHz | slow | 12.076 | 12.076 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 68.414 | deg | slow | 68.414 | 68.414 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5561 | MHz | slow | 8.5561 | 8.5561 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 92.231 | deg | slow | 92.231 | 92.231 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.969 | deg | fast | 57.969 | 68.414 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 54.527 | deg | fast | 54.527 | 60.504 | met on the schematic |
 | Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 1 |  | slow | 1 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 15.819 | ns | tt | 15.819 | 15.819 | met |
 | Worst hold slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 0.099 | ns | tt | 0.099 | 0.099 | met |
 | Routing and DRC violations of the routed conversion control | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 64.49 | mV | slow | 64.49 | 89.219 | met on the schematic |
+| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.163 | mV | slow | 61.163 | 89.433 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
 | Comparator input against the input at dc, largest deviation from the endpoint line over its span | at most 1 | 7.1702e-08 | % | fast | 2.2224e-08 | 7.1702e-08 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.353 | mV | fast | 9.5428 | 19.353 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.353 | mV | fast | 9.5424 | 19.353 | met on the schematic |
 | Loop decisions against the summer input by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.268 | V | fast | 0.2556 | 0.268 | met on the schematic |
-| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4375 |  | fast | 0.0407 | 0.4375 | met on the schematic |
+| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.266 | V | fast | 0.2553 | 0.266 | met on the schematic |
+| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4396 |  | fast | 0.0349 | 0.4396 | met on the schematic |
 | Flash codes outside the held residue's bin by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor chains rerun with the time-step grid shifted after a stop | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 6.0974e-05 |  | slow | 1.0295e-06 | 6.0974e-05 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.01 | ns | fast | 7.01 | 11.796 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 1.136 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.5 | ns | slow | 155.5 | 187.92 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.87 | ns | slow | 240.87 | 245.01 | met on the schematic |
+| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 5.1466e-05 |  | slow | 2.5008e-07 | 5.1466e-05 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.174 | ns | fast | 7.174 | 11.915 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 1.137 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.43 | ns | slow | 155.43 | 187.89 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.79 | ns | slow | 240.79 | 244.99 | met on the schematic |
 | BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.11 | ns | slow | 249.11 | 249.65 | met on the schematic |
 | BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
@@ -241,34 +239,29 @@ gained at most a fifth or stopped a run (`doc/failures.md`), so the target of 3 
 conversion is missed (pending). The finer grid after each CLK rise that mended the stopped chain
 adds 12% of time points.
 
-CI therefore cannot reach the 30 minutes that the specification aims at. The convert bench runs
-nine transistor conversions a corner (three chains of a settling conversion and two inputs), 27
-in all at 10 to 12 CPU minutes each, some 300 CPU minutes, and the model and convert benches
-share one set of block runs a corner. The CI run of commit f9acbe1 took 65.2 minutes of wall time
-and 437 CPU minutes. The CI run of commit e7ad479 (started 04:46 UTC on 2026-12-22, nothing else
-on the machine) took 92.3 minutes and 573 CPU minutes, against 75 minutes allowed: its convert
-chains took 735, 732 and 748 CPU seconds a conversion at tt, slow and fast, the flow ran last on
-one thread, and the model-moving fault added 16.6 minutes. Each bench's wall time in that run,
-from the first to the last file of its run folder:
+The convert bench runs nine transistor conversions a corner (three chains of a settling
+conversion and two inputs), and the model and convert benches share one set of block runs a
+corner. The CI run of commit eb8dc3c took 30.8 minutes of wall time and 223 CPU minutes; its
+convert chains took 304, 309 and 313 CPU seconds a conversion at tt, slow and fast, against 735
+to 748 in the 92.3-minute CI run of commit e7ad479, which had the model-moving fault, the flow on
+one thread and the block decks four at a time. Each bench's wall time in the run of commit
+eb8dc3c, from the first to the last file of its run folder:
 
 | Bench | tt | slow | fast | Started |
 |---|---|---|---|---|
-| convert | 67.6 min | 67.5 min | 68.2 min | at once |
-| model | 19.8 min | 19.4 min | 19.0 min | at once, waits on the shared block runs |
-| offset (nominal and 30 samples at tt) | 64.4 min in all | | | at once |
-| flash (30 samples at tt) | 11.2 min in all | | | after 46 minutes |
-| loops | 1.6 min | 1.6 min | 1.5 min | after 56 minutes |
-| start | 2.4 min | 2.7 min | 2.6 min | after 57 minutes |
-| logic, summer | under 0.5 min | | | after 58 minutes |
-| flow | 16.9 min | | | after 58 minutes, last to end |
-| timing | 3.0 min | 2.8 min | 2.7 min | after 63 minutes |
-| giar_flash.toml, spec | 48.7 min | | | at once, on its own core |
+| convert | 27.1 min | 27.5 min | 27.9 min | at once |
+| model | 8.6 min | 10.2 min | 8.2 min | at once, waits on the shared block runs |
+| offset (nominal and 30 samples at tt) | 27.5 min in all | | | at once |
+| flash (30 samples at tt) | 4.2 min in all | | | after 18 minutes |
+| loops | 3.0 min | 4.9 min | 2.5 min | after 22 minutes |
+| start | 1.0 min | 0.9 min | 0.9 min | after 22 minutes |
+| logic, summer | under 0.5 min | | | after 25 minutes |
+| flow | 5.6 min | | | after 25 minutes, last to end |
+| timing | 1.2 min | 1.2 min | 0.8 min | after 27 minutes |
+| giar_flash.toml, spec | 18.5 min | | | at once, on its own core |
 
-The faults took 16.6 minutes for the macro's configuration (signoff gives each fault two jobs, so
-the model bench ran at tt and slow, then at fast) and 4.2 minutes for the flash's. Commit f58b79b
-runs the flow on four threads (506 s alone with the same slacks), runs the block decks one at a
-time again, as in the run of commit f9acbe1, and moves the model-moving fault to
-`signoff/pending`; its CI time is not measured.
+The faults took 38 s for the macro's configuration and 99 s for the flash's. The model-moving
+fault stays in `signoff/pending`.
 
 ## Mismatch runs
 
@@ -354,6 +347,20 @@ fixture's supply-ramp grid (from 03:13 UTC, next to up to ten other ngspice jobs
 
 The first slow run, before the grid, lost a chain during the supply ramp (`doc/failures.md`,
 Simulation time).
+
+With the lead across OTA1's common-mode sense resistors (commit eb8dc3c) the CI run read:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| dc_error_mv | 0.082 | 0.103 | 0.045 |
+| model_gap_mv | 0.110 | 0.647 | 0.037 |
+| residue_ratio | 0.167 | 0.209 | 0.331 |
+| model_residue_ratio | 0.382 | 0.035 | 0.440 |
+| error_mv (design coefficients) | 1.20 | 60.9 | 82.2 |
+| x1_peak_v | 0.261 | 0.255 | 0.266 |
+| power_uw | 239.0 | 134.2 | 386.5 |
+| wrong decisions, THERM mismatches, reruns | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU seconds a conversion | 304 | 309 | 313 |
 
 Earlier runs of the former converter bench (`make converter` before the model existed, fitted on
 24 transistor calibration inputs) read dc_error 1.232, 1.029, 0.644 and 0.105 mV at tt as the fit

@@ -113,7 +113,7 @@ transistor conversions in `make converter`; the product makes it from the silico
 
 ## Specification
 
-Every row of the specification and of the project's own, from the CI run of commit e7ad479 at
+Every row of the specification and of the project's own, from the CI run of commit eb8dc3c at
 tt, slow and fast, which signed off both configurations. "Worst" is the worst corner's figure.
 The Status column says whether the bench ran the schematic ("on the schematic": any block in it
 simulated from its schematic, with the flash comparator and ladder extracted) or the extracted
@@ -122,41 +122,41 @@ block parameters. The stretch row for the model SNDR (72 dB) is met at fast only
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 68.036 | dB | slow | 68.036 | 72.083 | met on the schematic |
-| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 68.036 | dB | slow | 68.036 | 72.083 | missed on the schematic (stretch) |
+| Model SNDR at -6 dBFS, after the coefficient fit | at least 68 | 68.049 | dB | slow | 68.049 | 72.157 | met on the schematic |
+| Model SNDR at -6 dBFS, after the coefficient fit (stretch) | at least 72 | 68.049 | dB | slow | 68.049 | 72.157 | missed on the schematic (stretch) |
 | Transistors: two DC inputs decoded with the design coefficients, largest error | at most 8 | 1.2034 | mV | tt | 1.2034 | 1.2034 | met on the schematic |
-| Transistors: total power while converting | at most 250 | 239.02 | uW | tt | 239.02 | 239.02 | met on the schematic |
-| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.0876 | mV | tt | 0.0435 | 0.0876 | met on the schematic |
-| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3294 |  | fast | 0.1638 | 0.3294 | met on the schematic |
-| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.6592 | mV | slow | 0.0488 | 0.6592 | met on the schematic |
-| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98823 | mV | tt, sigma of 30 samples | 0.98823 | 0.98823 | met on the schematic |
+| Transistors: total power while converting | at most 250 | 239.04 | uW | tt | 239.04 | 239.04 | met on the schematic |
+| Transistors: five-point DC error after the endpoint line, after the fit | at most 1 | 0.1032 | mV | slow | 0.0451 | 0.1032 | met on the schematic |
+| Transistors: largest held residue over the flash half range, every transistor conversion of the bench | at most 0.8 | 0.3309 |  | fast | 0.1673 | 0.3309 | met on the schematic |
+| Model against transistors on the five DC codes, same coefficients | at most 2 | 0.647 | mV | slow | 0.0366 | 0.647 | met on the schematic |
+| Input-referred converter offset before calibration, first integrator and DAC | at most 3 | 0.98843 | mV | tt, sigma of 30 samples | 0.98843 | 0.98843 | met on the schematic |
 | Flash comparator offset, extracted | at most 8 | 4.7531 | mV | tt, sigma of 30 samples | 4.7531 | 4.7531 | met on the schematic |
-| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 12.683 | MHz | slow | 12.683 | 12.683 | met on the schematic |
-| First integrator loop phase margin | at least 55 | 69.799 | deg | slow | 69.799 | 69.799 | met on the schematic |
-| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 11.735 | MHz | slow | 11.735 | 11.735 | met on the schematic |
-| Second integrator loop phase margin | at least 55 | 87.851 | deg | slow | 87.851 | 87.851 | met on the schematic |
-| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 59.307 | deg | fast | 59.307 | 69.799 | met on the schematic |
-| Least common-mode feedback phase margin of both OTAs | at least 45 | 51.491 | deg | fast | 51.491 | 64.567 | met on the schematic |
+| First OTA unity-gain frequency, loaded by its integrator | at least 6 | 12.076 | MHz | slow | 12.076 | 12.076 | met on the schematic |
+| First integrator loop phase margin | at least 55 | 68.414 | deg | slow | 68.414 | 68.414 | met on the schematic |
+| Second OTA unity-gain frequency, loaded by its integrator | at least 6 | 8.5561 | MHz | slow | 8.5561 | 8.5561 | met on the schematic |
+| Second integrator loop phase margin | at least 55 | 92.231 | deg | slow | 92.231 | 92.231 | met on the schematic |
+| Least differential phase margin of both integrators, integrating and in reset | at least 45 | 57.969 | deg | fast | 57.969 | 68.414 | met on the schematic |
+| Least common-mode feedback phase margin of both OTAs | at least 45 | 54.527 | deg | fast | 54.527 | 60.504 | met on the schematic |
 | Each self-biased reference after a supply ramp and after enable, over its kicked value | at least 0.95 | 1 |  | slow | 1 | 1 | met on the schematic |
 | Self-checking bench of the conversion control against its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 15.819 | ns | tt | 15.819 | 15.819 | met |
 | Worst hold slack of the routed conversion control, slow and fast, 5% derate | at least 0 | 0.099 | ns | tt | 0.099 | 0.099 | met |
 | Routing and DRC violations of the routed conversion control | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 64.49 | mV | slow | 64.49 | 89.219 | met on the schematic |
+| Least Vds - Vdsat over every OTA and CMFB device, quiescent | at least 50 | 61.163 | mV | slow | 61.163 | 89.433 | met on the schematic |
 | Worst flash trip point against its intended value at x2, behind the sampler | at most 20 | 12.697 | mV | fast | 5.4818 | 12.697 | met on the schematic |
 | Comparator input against the input at dc, largest deviation from the endpoint line over its span | at most 1 | 7.1702e-08 | % | fast | 2.2224e-08 | 7.1702e-08 | met on the schematic |
-| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.353 | mV | fast | 9.5428 | 19.353 | met on the schematic |
+| Integrator output common mode against VCM 2 us after enable, from a supply ramp | at most 50 | 19.353 | mV | fast | 9.5424 | 19.353 | met on the schematic |
 | Loop decisions against the summer input by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.268 | V | fast | 0.2556 | 0.268 | met on the schematic |
-| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4375 |  | fast | 0.0407 | 0.4375 | met on the schematic |
+| Peak of x1 per side against VCM, every transistor conversion | at most 0.3 | 0.266 | V | fast | 0.2553 | 0.266 | met on the schematic |
+| Model: dense-sweep largest residue over the flash half range, scaled by the largest transistor-to-model ratio | at most 0.8 | 0.4396 |  | fast | 0.0349 | 0.4396 | met on the schematic |
 | Flash codes outside the held residue's bin by more than 20 mV, every transistor conversion | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Transistor chains rerun with the time-step grid shifted after a stop | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 6.0974e-05 |  | slow | 1.0295e-06 | 6.0974e-05 | met on the schematic |
-| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.01 | ns | fast | 7.01 | 11.796 | met on the schematic |
-| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 1.136 | met on the schematic |
-| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.5 | ns | slow | 155.5 | 187.92 | met on the schematic |
-| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.87 | ns | slow | 240.87 | 245.01 | met on the schematic |
+| Charge left on C_D at the CLK rise after a whole discharge, against the charge it took | at most 0.0001 | 5.1466e-05 |  | slow | 2.5008e-07 | 5.1466e-05 | met on the schematic |
+| Sampler hold to integrator reset in cycle 0 | at least 5 | 7.174 | ns | fast | 7.174 | 11.915 | met on the schematic |
+| DAC polarity valid to the start of its discharge in cycle 0 | at least 0.5 | 0.708 | ns | fast | 0.708 | 1.137 | met on the schematic |
+| Loop comparator resolved to the DAC flop clock in cycle 0 | at least 1 | 155.43 | ns | slow | 155.43 | 187.89 | met on the schematic |
+| THERM stable before the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 240.79 | ns | slow | 240.79 | 244.99 | met on the schematic |
 | BIT stable before the CLK rise at which giar_ctrl samples it | at least 20 | 249.11 | ns | slow | 249.11 | 249.65 | met on the schematic |
 | BIT stable after the CLK rise at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
 | THERM stable after the CLK rise of cycle 1 at which giar_ctrl samples it | at least 20 | 149.5 | ns | tt | 149.5 | 149.5 | met on the schematic |
@@ -185,28 +185,27 @@ loads from .noise over 5 to 50 kHz, with OTA1's share counted 1 + U_ref/VREF tim
 returns the virtual ground's noise every cycle, the density of integrator 2 referred to x1, and
 the DAC's kT/C as 2kT/C_D per charge. The model applies them as a seeded sequence. Through the
 triangular weighting of one conversion (about 4/(3N) of each cycle's noise) they give, in the
-model bench at each corner on the circuits of commit 3b57e52 (`signoff sim signoff/giar.toml model
---corner C`, 2026-12-22):
+model bench at each corner in the CI run of commit eb8dc3c (2026-12-23):
 
 | Corner | Input resistors and OTA1 (uV rms) | DAC kT/C (uV rms) | Total (uV rms) |
 |---|---|---|---|
 | tt | 11.53 | 10.07 | 15.31 |
 | slow | 11.21 | 10.16 | 15.13 |
-| fast | 11.69 | 9.47 | 15.05 |
+| fast | 11.69 | 9.48 | 15.05 |
 
 The same runs read the model SNDR with and without noise:
 
 | Corner | With noise (dB) | Without noise (dB) | Unrounded registers, with noise (dB) |
 |---|---|---|---|
-| tt | 71.54 | 72.15 | 71.53 |
-| slow | 68.04 | 68.45 | 68.03 |
-| fast | 72.08 | 72.74 | 72.23 |
+| tt | 71.35 | 72.11 | 71.44 |
+| slow | 68.05 | 68.39 | 68.05 |
+| fast | 72.16 | 72.71 | 72.14 |
 
 ## Power and area
 
 | Corner | Power while converting (uW) | Source |
 |---|---|---|
-| tt, 1.2 V | 239.0 | convert bench at tt in the CI run of commit e7ad479 |
+| tt, 1.2 V | 239.0 | convert bench at tt in the CI run of commit eb8dc3c |
 | slow, 1.08 V | 134.2 | convert bench at slow, same run |
 | fast, 1.32 V | 386.5 | convert bench at fast, same run |
 
