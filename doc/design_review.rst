@@ -281,7 +281,8 @@ Its findings and their cover:
        gives the macro's signoff run seven jobs.
      - README, Simulation time: each bench's wall time and the run's CPU time (65.2 minutes
        for commit f9acbe1; 92.3 minutes for commit e7ad479 with the model-moving fault and the
-       block decks four at a time, both undone in commit f58b79b, whose CI time is not measured).
+       block decks four at a time, both undone in commit f58b79b; 30.8 minutes for commit
+       eb8dc3c).
    * - M9
      - A fit of every tap is rank deficient at tt and slow, where codes 0 and 7 never occur, and a
        CI fit unlike the production fit would judge a procedure the product never uses.
