@@ -35,22 +35,17 @@ def devices(path, subckt):
 LOOPS = ROOT / "benches/loops.sp"
 OFFSET = ROOT / "benches/offset.sp"
 BLOCK = {name: ROOT / f"circuits/{name}.sp" for name in
-         ("giar_int1", "giar_int2", "giar_cmp", "giar_sampler")}
-
-RESET_AND_HOLD = ["xirst", "xinv", "xson", "xsop", "xsgn", "xsgp", "xhpn", "xhpp", "xhnn", "xhnp", "xrh",
-                  "xch", "xih", "xihb"]
-COPIES = [
-    ("int1cut", "giar_int1", ["xbias", "xrip", "xrin", "xc1p", "xc1n", "xcvg", "xwx1p", "xwx1n"] + RESET_AND_HOLD),
-    ("int2cut", "giar_int2", ["xbias", "xr2p", "xr2n", "xc2p", "xc2n", "xwx2p", "xwx2n"] + RESET_AND_HOLD),
-]
+         ("giar_int1", "giar_int2", "giar_cmp")}
 
 
-@pytest.mark.parametrize("bench_subckt, block, names", COPIES)
-def test_loops_bench_copies_match_the_blocks(bench_subckt, block, names):
+@pytest.mark.parametrize("bench_subckt, block", [("int1cut", "giar_int1"), ("int2cut", "giar_int2")])
+def test_loops_bench_integrators_copy_every_device(bench_subckt, block):
+    """The OTA is held to the block by its own test, since its pins differ."""
     copies = devices(LOOPS, bench_subckt)
     originals = devices(BLOCK[block], block)
-    for name in names:
-        assert copies[name] == originals[name], f"{bench_subckt}.{name} differs from {block}.{name}"
+    for name, device in originals.items():
+        if name != "xota":
+            assert copies.get(name) == device, f"{bench_subckt}.{name} differs from {block}.{name}"
 
 
 def test_offset_bench_summer_copies_match_the_comparator():
