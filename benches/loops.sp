@@ -198,12 +198,16 @@ foreach state xa xb xc
   let v1r = ac1.v({$state}.vgn) - ac1.v({$state}.vgp)
   let v1g = ac1.v({$state}.g1p) - ac1.v({$state}.g1n)
   let i1 = ac2.v.{$state}.xj1p.vm#branch - ac2.v.{$state}.xj1n.vm#branch
-  let dm1_$state = ((-v1r/v1g)*(-i1/(1 + i1)) - 1)/((-v1r/v1g) + (-i1/(1 + i1)) + 2)
+  let tv = -v1r/v1g
+  let ti = -i1/(1 + i1)
+  let dm1_$state = (tv*ti - 1)/(tv + ti + 2)
   let a1_{$state} = (ac1.v({$state}.x1p) - ac1.v({$state}.x1n))/v1g
   let v2r = ac3.v({$state}.v2n) - ac3.v({$state}.v2p)
   let v2g = ac3.v({$state}.g2p) - ac3.v({$state}.g2n)
   let i2 = ac4.v.{$state}.xj2p.vm#branch - ac4.v.{$state}.xj2n.vm#branch
-  let dm2_$state = ((-v2r/v2g)*(-i2/(1 + i2)) - 1)/((-v2r/v2g) + (-i2/(1 + i2)) + 2)
+  let tv = -v2r/v2g
+  let ti = -i2/(1 + i2)
+  let dm2_$state = (tv*ti - 1)/(tv + ti + 2)
   let a2_{$state} = (ac3.v({$state}.x2p) - ac3.v({$state}.x2n))/v2g
   let tv = -ac5.v({$state}.cs1)/ac5.v({$state}.cg1)
   let ti = -ac6.v.{$state}.xj1c.vm#branch/(1 + ac6.v.{$state}.xj1c.vm#branch)

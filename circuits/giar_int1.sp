@@ -2,8 +2,8 @@
 xbias vdda vssa en nb giar_bias
 * The output common mode reaches the input pair through c1 and the virtual grounds, a positive loop
 * that turns the cmfb loop's phase by 180 deg while its gain is still high. A 0.38 pf lead across
-* each sense resistor (csw) puts its zero near 1.4 MHz, under the cmfb crossover at 2 to 3 MHz.
-xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u csw=16u ; output stage doubled and miller cap cut so the dac discharge settles within the cycle at slow, 59 deg at fast
+* each sense resistor (csw) puts its zero near 1.4 MHz, under the cmfb crossover at 1.8 to 3.2 MHz.
+xota vdda vssa nb vcm vgn vgp x1p x1n cm cm rstx rstn giar_ota ns=16 n5=8 cw=33.5u rl=13.3u csw=16u ; output stage doubled and miller cap cut so the dac discharge settles within the cycle at slow, 58 deg at fast
 
 * input resistors and integrating capacitors
 xrip inp vgp vssa rppd w=1u l=419.6u          ; u_ref with c_d: r_in c_d at tt matches the design coefficients, 2.3% under 429 um
