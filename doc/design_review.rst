@@ -328,3 +328,9 @@ Its findings and their cover:
      - moderate
      - 0.38 pF lead across OTA1's sense resistors.
      - loops bench, row stable_cm.
+   * - M15
+     - The datasheet let the multiplexer switch anywhere in chan's clock, after the cycle-0
+       decision about 85 ns in.
+     - serious
+     - chan row: switch at its rise, settled by that decision.
+     - None; a document change.

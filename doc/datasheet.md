@@ -61,7 +61,7 @@ the summer do to the loop as built. A common shift of the eight levels is the of
 | levels | 8 x 16 | input | Level registers L[0] to L[7], signed, in steps of 1.526 uV |
 | c0 | 1 | output | To the macro's C0 |
 | cycle | 6 | output | Cycle counter, 0 to 63 |
-| chan | 1 | output | One clock from the CLK rise that starts cycle 0; the input multiplexer may switch there |
+| chan | 1 | output | One clock from the CLK rise that starts cycle 0. The input multiplexer switches at its rise, and the input must settle before the cycle-0 decision, about 85 ns later. |
 | raw, code | 64, 3 | output | The last conversion's decisions (v[0] in raw[0], 1 for +1) and flash code, for calibration |
 | valid | 1 | output | raw and code are new; suppressed for the start-up conversion after en rises |
 | result | 16 | output | Signed result in steps of 12.2 uV (full scale over 2^16), saturated |
