@@ -329,7 +329,7 @@ Its findings and their cover:
      - 0.38 pF lead across OTA1's sense resistors.
      - loops bench, row stable_cm.
    * - M15
-     - The datasheet let the multiplexer switch anywhere in chan's clock, after the cycle-0
+     - The datasheet let the multiplexer switch anywhere in chan's clock, even after the cycle-0
        decision about 85 ns in.
      - serious
      - chan row: switch at its rise, settled by that decision.
